@@ -1,0 +1,77 @@
+limiter output level against input level
+* ==============================================================================
+* limiter.sp  limiter compression with its real load
+* ==============================================================================
+
+.include "../cells/nq_bias.spice"
+.include "../cells/nq_limiter.spice"
+.include "../cells/nq_follower.spice"
+.include "../cells/nq_bridge.spice"
+.include "../cells/nq_trim.spice"
+.include "../cells/nq_portamp.spice"
+.include "models/bvd_resonator.spice"
+
+.param amp=100m
+
+* supply and bias
+vsup    vdd  0  {vdd}
+iref    vdd  iref  1u
+xbias   vdd 0 iref vbn_lim vbn  nq_bias
+
+* source
+vif     src  0  sin(0 {amp} 10.7meg)
+rsrc    src  if_in  1k
+
+* limiter and its load
+* The trim lines hold code 15, the nominal balance.
+xlim    vdd 0 if_in vbn_lim lim_p lim_n  nq_limiter
+xfol    vdd 0 lim_p vbn top  nq_follower
+xbridge 0 top tapa res lo_p lo_n rf_p rf_n  nq_bridge
+xtrim   0 top res hi hi hi lo lo lo lo hi hi  nq_trim
+xlo     vdd 0 lo_p lo_n vbn lo_qp lo_qn  nq_portamp
+xrf     vdd 0 rf_p rf_n vbn rf_qp rf_qn  nq_portamp
+xres    res 0 bvd_resonator
+rhi     vdd hi 1k
+rlo     lo  0  1k
+
+.save v(lim_p) v(lim_n)
+
+.control
+* one run for each input level
+alterparam amp=100m
+reset
+tran 0.5n 5u 0 0.5n
+let out = v(lim_p) - v(lim_n)
+let inphase = out * cos(2 * pi * 10.7e6 * time)
+let quadrature = out * sin(2 * pi * 10.7e6 * time)
+meas tran large_i integ inphase from=3.13084e-6 to=5e-6
+meas tran large_q integ quadrature from=3.13084e-6 to=5e-6
+let large = 2 / 1.86916e-6 * sqrt(large_i^2 + large_q^2)
+
+alterparam amp=2m
+reset
+tran 0.5n 5u 0 0.5n
+let out = v(lim_p) - v(lim_n)
+let inphase = out * cos(2 * pi * 10.7e6 * time)
+let quadrature = out * sin(2 * pi * 10.7e6 * time)
+meas tran small_i integ inphase from=3.13084e-6 to=5e-6
+meas tran small_q integ quadrature from=3.13084e-6 to=5e-6
+let small = 2 / 1.86916e-6 * sqrt(small_i^2 + small_q^2)
+
+alterparam amp=1m
+reset
+tran 0.5n 5u 0 0.5n
+let out = v(lim_p) - v(lim_n)
+let inphase = out * cos(2 * pi * 10.7e6 * time)
+let quadrature = out * sin(2 * pi * 10.7e6 * time)
+meas tran least_i integ inphase from=3.13084e-6 to=5e-6
+meas tran least_q integ quadrature from=3.13084e-6 to=5e-6
+let least = 2 / 1.86916e-6 * sqrt(least_i^2 + least_q^2)
+
+* levels against the 100 mV one
+let level_100mv_mv = 1e3 * tran1.large
+let level_2mv_db = 20 * log10(tran2.small / tran1.large)
+let level_1mv_db = 20 * log10(least / tran1.large)
+print level_100mv_mv level_2mv_db level_1mv_db
+.endc
+.end

@@ -1,0 +1,47 @@
+whole-macro quiet input through a real supply
+* ==============================================================================
+* quiet.sp  self-oscillation check with the input terminated
+* ==============================================================================
+
+.include "../cells/neper_quad.spice"
+.include "models/bvd_resonator.spice"
+
+* board supply and return
+* 1 Ohm and 1 nH in each of vdd and vss stand for the grid, bumps and package
+* up to the board's decoupling. The IF source and the resonator return to the
+* board ground, so the chip's vss bounce appears at the limiter input.
+vsup    vbrd  0  {vdd}
+rvdd    vbrd  vdd_l  1
+lvdd    vdd_l  vdd  1n
+rvss    vss  vss_l  1
+lvss    vss_l  0  1n
+iref    vdd  iref  1u
+
+* terminated input, kicked by a 1 mV step
+vkick   src  0  pwl(0 0 100n 0 102n 1m)
+rsrc    src  if_in  1k
+
+vhi     chi  vss  {vdd}
+rc0     chi  code0  1k
+rc1     chi  code1  1k
+rc2     chi  code2  1k
+rc3     code3  vss  1k
+rc4     code4  vss  1k
+
+xdut    vdd vss iref if_in res code0 code1 code2 code3 code4 audio audio_ref  neper_quad
+xres    res 0 bvd_resonator
+cload   audio 0 10p
+rload   audio audio_ref 1meg
+cref    audio_ref 0 10p
+
+.save v(xdut.lim_p) v(xdut.lim_n)
+
+.control
+tran 0.5n 8u 0 0.5n
+let out = v(xdut.lim_p) - v(xdut.lim_n)
+meas tran out_max max out from=6u to=8u
+meas tran out_min min out from=6u to=8u
+let quiet_mv = 500 * (out_max - out_min)
+print quiet_mv
+.endc
+.end

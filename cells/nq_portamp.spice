@@ -1,0 +1,42 @@
+* ==============================================================================
+* nq_portamp.spice  three-stage re-limiter for one Gilbert port
+* ==============================================================================
+
+.subckt nq_portamp_stage vdd vss inp inn outp outn vcm vbn
+
+xrbp    vcm  inp  vss  sky130_fd_pr__res_high_po  w=0.35 l=210
+xrbn    vcm  inn  vss  sky130_fd_pr__res_high_po  w=0.35 l=210
+
+* input pair
+* Half the limiter device at half its current, for the same gm/Id.
+xm1     outn inp  tail vss  sky130_fd_pr__nfet_01v8  w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.3
+xm2     outp inn  tail vss  sky130_fd_pr__nfet_01v8  w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.3
+
+* loads
+* 62 kOhm times 8 uA gives 0.5 V of differential swing.
+xrlp    vdd  outp vss  sky130_fd_pr__res_high_po  w=0.35 l=65
+xrln    vdd  outn vss  sky130_fd_pr__res_high_po  w=0.35 l=65
+
+xmt     tail vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=14 l=2 nf=7 ad=2.3 as=2.6 pd=19 ps=22
+
+.ends nq_portamp_stage
+
+.subckt nq_portamp vdd vss inp inn vbn outp outn
+
+* Three stages, not two: a stage gives only 12 dB at 4 uA a side, and the
+* port inputs are 10 to 25 mV.
+
+* common-mode level
+xrv1    vdd  vcm  vss  sky130_fd_pr__res_high_po  w=0.35 l=190
+xrv2    vcm  vss  vss  sky130_fd_pr__res_high_po  w=0.35 l=285
+xcv     vcm  vss       sky130_fd_pr__cap_mim_m3_1  w=20 l=20
+
+xs1     vdd vss inp inn o1p o1n vcm vbn  nq_portamp_stage
+xc1p    o1p  g2p       sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+xc1n    o1n  g2n       sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+xs2     vdd vss g2p g2n o2p o2n vcm vbn  nq_portamp_stage
+xc2p    o2p  g3p       sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+xc2n    o2n  g3n       sky130_fd_pr__cap_mim_m3_1  w=16 l=16
+xs3     vdd vss g3p g3n outp outn vcm vbn  nq_portamp_stage
+
+.ends nq_portamp

@@ -1,0 +1,112 @@
+# ==============================================================================
+# measure.py  discriminator figures from a static sweep
+# ==============================================================================
+
+import csv
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Sweep input
+# ------------------------------------------------------------------------------
+
+def read_sweep(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read sweep ({error.strerror})") from None
+
+    rows = [row for row in csv.reader(text.splitlines()) if row and not row[0].startswith("#")]
+    if not rows or [cell.strip() for cell in rows[0]] != ["freq_hz", "volts"]:
+        raise MeasurementError(f"{path}: header must be freq_hz,volts")
+
+    freq_hz, volts = [], []
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != 2:
+            raise MeasurementError(f"{path}: row {number} has {len(row)} fields, expected 2")
+        try:
+            freq_hz.append(float(row[0]))
+            volts.append(float(row[1]))
+        except ValueError:
+            raise MeasurementError(f"{path}: row {number} does not parse: {','.join(row)}") from None
+    return np.array(freq_hz), np.array(volts)
+
+
+def _sweep(freq_hz, volts):
+    try:
+        freq = np.asarray(freq_hz, dtype=float)
+        value = np.asarray(volts, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("sweep holds values that are not numbers") from None
+
+    if freq.ndim != 1 or value.ndim != 1:
+        raise MeasurementError("sweep must be two one-dimensional arrays")
+    if freq.size != value.size:
+        raise MeasurementError(f"sweep has {freq.size} frequencies and {value.size} outputs")
+    if freq.size < 3:
+        raise MeasurementError(f"sweep has {freq.size} points, at least 3 are needed")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(value))):
+        raise MeasurementError("sweep holds a non-finite value")
+
+    order = np.argsort(freq, kind="stable")
+    freq, value = freq[order], value[order]
+    if np.any(np.diff(freq) == 0):
+        raise MeasurementError("sweep repeats a frequency")
+    if value.max() == value.min():
+        raise MeasurementError("sweep output is flat (zero span)")
+    return freq, value
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def fit_line(freq_hz, volts):
+    freq, value = _sweep(freq_hz, volts)
+
+    # Fit about the mean frequency to avoid losing digits at 10.7 MHz.
+    centre = freq.mean()
+    offset = freq - centre
+    slope = np.sum(offset * (value - value.mean())) / np.sum(offset * offset)
+    intercept = value.mean() - slope * centre
+    return float(slope), float(intercept)
+
+
+def slope_v_per_khz(freq_hz, volts):
+    slope, _ = fit_line(freq_hz, volts)
+    return slope * 1e3
+
+
+def linearity_pct(freq_hz, volts):
+    freq, value = _sweep(freq_hz, volts)
+    slope, intercept = fit_line(freq, value)
+    deviation = np.abs(value - (slope * freq + intercept))
+    return float(100.0 * deviation.max() / (value.max() - value.min()))
+
+
+def monotonic(freq_hz, volts):
+    _, value = _sweep(freq_hz, volts)
+    step = np.diff(value)
+    return int(bool(np.all(step > 0) or np.all(step < 0)))
+
+
+def centre_error_khz(volts_at_centre, slope_v_per_khz):
+    try:
+        volts = float(volts_at_centre)
+        slope = float(slope_v_per_khz)
+    except (TypeError, ValueError):
+        raise MeasurementError("centre output and slope must be numbers") from None
+
+    if not math.isfinite(volts):
+        raise MeasurementError(f"centre output is not finite ({volts})")
+    if not math.isfinite(slope) or slope == 0:
+        raise MeasurementError(f"slope must be finite and non-zero ({slope})")
+    return -volts / slope
