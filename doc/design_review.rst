@@ -1,0 +1,116 @@
+==============================================================================
+design_review.rst  findings of the plan's design review
+==============================================================================
+
+1. Review
+=========
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases by hand and with a phasor model of the bridge, and
+no circuit was simulated then. A second reading of the plan added the cases
+of section 3. Each row below gives the failing case, its severity, the fix
+that the design took, and the bench or test that now covers it. A cover that
+is not built yet is listed in ``signoff/pending``.
+
+2. Findings of the first review
+===============================
+
+The findings and their covers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A 60 uA follower into the bridge reaches only 45 to 70 mV at the top in
+       class A, so the Gilbert ports stay near linear and linearity and THD
+       reach 8 to 16%.
+     - high
+     - Class-A follower at 20 to 50 mV, R1 = R2 = 5 kOhm, and two identical
+       port amplifiers that re-limit top minus tap A and tap B minus tap A.
+       The port amplifiers have three stages, not two (section 4).
+     - rows function, linearity, port_level; sweep bench prints top_mv and
+       port_lo_mv; thd row (pending, model not built)
+   * - 2
+     - The trim span was centred off R3n, so at res low code 0 reached only
+       2.8 kHz beyond balance.
+     - medium
+     - R_base 1.242 R3n, units of 77.0 R3n, code 15 at R3n.
+     - row centre_error with 6 samples a corner; trim search tests with
+       targets beyond both ends (tests/test_trim.py)
+   * - 3
+     - The untrimmed error was reported at code 16, which is not R3n.
+     - low
+     - Untrimmed error at code 15.
+     - row centre_error_untrimmed
+   * - 4
+     - The follower sink left saturation at ss, -20 C, 1.62 V.
+     - medium
+     - The follower gate sits 0.4 V below vdd on the last limiter stage's
+       filtered drain, which leaves the sink about 0.5 V at that corner.
+     - limiter bench loads the limiter with the follower and bridge at the
+       slow corner; the crossings run (pending)
+   * - 5
+     - A shared bias line couples the follower's sink back into stage 1's
+       tail and can close a loop of gain 5 to 20.
+     - medium
+     - The limiter tails have their own RC-filtered gate line in nq_bias.
+     - row quiet_input (tt now, slow corner with mismatch pending)
+   * - 6
+     - A secant trim search fails when the target lies beyond the span.
+     - medium
+     - Two codes predict on the known trim law, a third confirms, and a
+       pinned end is reported.
+     - tests/test_trim.py
+   * - 7
+     - CI time passes 30 minutes.
+     - medium
+     - Three-run trim search, frequency staircases in one transient, locked
+       rows judged once.
+     - wall time of .ci/run, recorded in README.md
+   * - 8
+     - Harmonics of the bridge drive move the zero crossings, up to 3.8%
+       of linearity for a 5% third harmonic at the top.
+     - high
+     - Low-pass drive: a 0.3 pF pole on the last limiter load and a
+       three-section ladder to the follower gate.
+     - row top_harmonic; sweep bench prints top_h2_pct, top_h3_pct and
+       gate_h3_pct
+
+3. Cases of the second reading
+==============================
+
+The case below was found by reading the plan, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 9
+     - The quiet-input run had ideal supply and ground, so it could not find
+       an oscillation through the shared vss return, whose loop gain reaches
+       about one at 5 Ohm.
+     - high
+     - The quiet bench feeds vdd and vss through 1 Ohm and 1 nH each, and
+       returns the IF source and the resonator to the board ground.
+     - row quiet_input
+
+4. Checked and found sound
+==========================
+
+The review also recomputed the limiter gain, the 2 mV limiting margin, the
+stack headroom, the bridge sensitivities (2.2 kHz a degree, 1.27 kHz a
+percent of R3) and the decoder mapping, and found them close. The decoder
+mapping is covered by tests/test_decoder_netlist.py, the limiting margin by
+the limiter bench. A linear lower pair's offset is no longer a centre error
+term, because both Gilbert ports are hard-limited.
