@@ -7,14 +7,15 @@ whole-macro quiet input through a real supply
 .include "models/bvd_resonator.spice"
 
 * board supply and return
-* 1 Ohm and 1 nH in each of vdd and vss stand for the grid, bumps and package
-* up to the board's decoupling. The IF source and the resonator return to the
-* board ground, so the chip's vss bounce appears at the limiter input.
+* 5 Ohm and 2 nH in each of vdd and vss, the largest that the macro allows,
+* stand for the grid, bumps and package up to the board's decoupling. The IF
+* source and the resonator return to the board ground, so the chip's vss
+* bounce appears at the limiter input.
 vsup    vbrd  0  {vdd}
-rvdd    vbrd  vdd_l  1
-lvdd    vdd_l  vdd  1n
-rvss    vss  vss_l  1
-lvss    vss_l  0  1n
+rvdd    vbrd  vdd_l  5
+lvdd    vdd_l  vdd  2n
+rvss    vss  vss_l  5
+lvss    vss_l  0  2n
 iref    vdd  iref  1u
 
 * terminated input, kicked by a 1 mV step

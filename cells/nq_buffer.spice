@@ -46,6 +46,12 @@ xmtail     tail       vbn        vss   vss  sky130_fd_pr__nfet_01v8  w=32  l=2  
 * testbench breaks the loop here by injecting across it.
 xrout      out        audio      vss   sky130_fd_pr__res_high_po   w=0.35  l=5
 
+* output bleed
+* The inverting arm carries about 1 uA from the Gilbert common mode into
+* audio, which the OTA would have to sink with a 10 to 19 mV output offset
+* that drifts with supply. 926 kOhm to vss draws that current at balance.
+xrbleed    audio      vss        vss   sky130_fd_pr__res_high_po   w=0.35  l=928
+
 * mid-supply reference
 * The top arm is the longer one because the reference arm of the difference
 * amplifier feeds about 0.9 uA from the Gilbert outputs into audio_ref.

@@ -19,9 +19,10 @@ xm1     outn inp  tail vss  sky130_fd_pr__nfet_01v8  w=20 l=0.5 nf=4 ad=1.7 as=2
 xm2     outp inn  tail vss  sky130_fd_pr__nfet_01v8  w=20 l=0.5 nf=4 ad=1.7 as=2.9 pd=12.3 ps=17.8
 
 * loads
-* 32 kOhm times 16 uA gives 0.5 V of differential swing when limiting.
-xrlp    vdd  outp vss  sky130_fd_pr__res_high_po  w=0.35 l=33
-xrln    vdd  outn vss  sky130_fd_pr__res_high_po  w=0.35 l=33
+* 40 kOhm times 16 uA gives 0.6 V of differential swing when limiting, and
+* 15 dB a stage at typical.
+xrlp    vdd  outp vss  sky130_fd_pr__res_high_po  w=0.35 l=39.2
+xrln    vdd  outn vss  sky130_fd_pr__res_high_po  w=0.35 l=39.2
 
 * tail
 xmt     tail vbn_lim vss vss  sky130_fd_pr__nfet_01v8  w=26 l=2 nf=13 ad=3.8 as=4.2 pd=33 ps=37
@@ -41,12 +42,12 @@ xm1     outn inp  tail vss  sky130_fd_pr__nfet_01v8  w=20 l=0.5 nf=4 ad=1.7 as=2
 xm2     outp inn  tail vss  sky130_fd_pr__nfet_01v8  w=20 l=0.5 nf=4 ad=1.7 as=2.9 pd=12.3 ps=17.8
 
 * loads
-* 50 kOhm gives a 0.8 V square, and 0.3 pF rounds it with a pole near
-* 10 MHz. The follower's ladder takes the rest of the third harmonic out.
+* 50 kOhm gives a 0.8 V square, and 0.5 pF rounds it with a pole near
+* 6 MHz. The follower's ladder takes the rest of the third harmonic out.
 xrlp    vdd  outp vss  sky130_fd_pr__res_high_po  w=0.35 l=53
 xrln    vdd  outn vss  sky130_fd_pr__res_high_po  w=0.35 l=53
-xclp    outp vss       sky130_fd_pr__cap_mim_m3_1  w=12 l=12
-xcln    outn vss       sky130_fd_pr__cap_mim_m3_1  w=12 l=12
+xclp    outp vss       sky130_fd_pr__cap_mim_m3_1  w=15.5 l=15.5
+xcln    outn vss       sky130_fd_pr__cap_mim_m3_1  w=15.5 l=15.5
 
 xmt     tail vbn_lim vss vss  sky130_fd_pr__nfet_01v8  w=26 l=2 nf=13 ad=3.8 as=4.2 pd=33 ps=37
 

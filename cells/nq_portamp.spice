@@ -13,9 +13,10 @@ xm1     outn inp  tail vss  sky130_fd_pr__nfet_01v8  w=10 l=0.5 nf=2 ad=1.45 as=
 xm2     outp inn  tail vss  sky130_fd_pr__nfet_01v8  w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.3
 
 * loads
-* 62 kOhm times 8 uA gives 0.5 V of differential swing.
-xrlp    vdd  outp vss  sky130_fd_pr__res_high_po  w=0.35 l=65
-xrln    vdd  outn vss  sky130_fd_pr__res_high_po  w=0.35 l=65
+* 90 kOhm times 8 uA gives 0.7 V of differential swing, which keeps three
+* times 2nUT at the Gilbert gates at 70 C with resistors low.
+xrlp    vdd  outp vss  sky130_fd_pr__res_high_po  w=0.35 l=89.4
+xrln    vdd  outn vss  sky130_fd_pr__res_high_po  w=0.35 l=89.4
 
 xmt     tail vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=14 l=2 nf=7 ad=2.3 as=2.6 pd=19 ps=22
 

@@ -1,0 +1,73 @@
+==============================================================================
+failures.rst  design failures met, with cause and fix
+==============================================================================
+
+1. Circuits
+===========
+
+1.1 Mirror ratio of fingered tails
+----------------------------------
+
+A tail of 16 fingers of 2 um on the 1 uA reference gave 20 uA, not 16, and
+60 fingers gave 75 uA. The fingered devices run at a higher drain voltage
+than the reference diode and differ from it in the kit's finger model. Every
+tail is now sized from its simulated current, not from the finger count.
+
+1.2 Limiter gain
+----------------
+
+The first limiter, with 25 kOhm loads, gave 55 dB at 10.7 MHz and
+typical process, not the planned 70 dB. The pairs run at gm/Id near 19, not
+in deep weak inversion. The loads were raised to 32 kOhm (0.5 V of swing),
+which gave 63 dB.
+
+1.3 Drive from a tap near vdd
+-----------------------------
+
+A tap near vdd - 0.1 V on the last limiter load carries about a quarter of
+the stage's swing, and the low-pass ladder that takes the third harmonic to
+1% also takes the fundamental down by five or more. The gate then got a few
+millivolts. The last limiter stage now has 50 kOhm loads (a 0.8 V square)
+with a 0.3 pF pole near 10 MHz, and the ladder takes its input from the
+drain itself. The gate sits 0.4 V below vdd, which still leaves the
+follower's sink about 0.5 V at ss, -20 C, 1.62 V.
+
+1.4 Ladder loading the limiter
+------------------------------
+
+The first ladder started with 21 kOhm against the stage's 50 kOhm load, so
+it loaded the drain and the top node reached only 7 mV peak. The ladder now
+starts at 50 kOhm and doubles its impedance at each section.
+
+1.5 Port amplifier gain
+-----------------------
+
+Two stages at 4 uA a side gave 24 dB, so 10 to 12 mV at the port inputs
+came out at about 90 mV, short of hard limiting. The port amplifier has
+three stages.
+
+1.6 Buffer headroom
+-------------------
+
+With a difference-amplifier gain of 1 the OTA input pair kept only 115 mV
+of Vds - Vdsat at the fast corner. The gain is 0.75.
+
+2. Benches
+==========
+
+2.1 Harmonics from a partial period
+-----------------------------------
+
+The first harmonic estimate integrated a window of 21.4 periods, so the DC
+level of a node leaked into every order and the follower gate showed 29%
+of third harmonic that it did not have. The estimate now takes whole periods
+and removes the mean (python/nq/spectrum.py).
+
+2.2 Time step and centre error
+------------------------------
+
+The discriminator output is a pulse-width average, so its DC level depends
+on how finely the switching edges are resolved. At code 19 and typical, a
+1 ns maximum step moved the output at 10.700 MHz by 3.5 mV (3.4 kHz)
+against 0.5 ns, and 0.5 ns lies 0.8 mV from 0.25 ns. Every whole-macro
+bench uses 0.5 ns, so trim and measurement share the same small bias.
