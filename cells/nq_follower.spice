@@ -8,7 +8,7 @@
 * Three sections near 12 MHz, each of twice the impedance of the one before
 * and none below the limiter's 50 kOhm load, so that they load each other
 * little. With the limiter's last load they hold the gate's third harmonic
-* near 1%.
+* to about 2%, and the bridge top's below that.
 xr1     drive n1   vss  sky130_fd_pr__res_high_po  w=0.35 l=53
 xc1     n1    vss       sky130_fd_pr__cap_mim_m3_1  w=11 l=11
 xr2     n1    n2   vss  sky130_fd_pr__res_high_po  w=0.35 l=107

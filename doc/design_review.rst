@@ -31,9 +31,12 @@ The findings and their covers are listed below.
        class A, so the Gilbert ports stay near linear and linearity and THD
        reach 8 to 16%.
      - high
-     - Class-A follower at 20 to 50 mV, R1 = R2 = 5 kOhm, and two identical
-       port amplifiers that re-limit top minus tap A and tap B minus tap A.
-       The port amplifiers have three stages, not two (section 4).
+     - Class-A follower, R1 = R2 = 5 kOhm, and two identical port
+       amplifiers that re-limit top minus tap A and tap B minus tap A. The
+       top reaches 13 to 21 mV peak over the corners, below the planned 30
+       to 50 mV because the drive filter costs amplitude, so the port
+       amplifiers have three stages, not two, and still give 3.8 times 2nUT
+       or more.
      - rows function, linearity, port_level; sweep bench prints top_mv and
        port_lo_mv; thd row (pending, model not built)
    * - 2
@@ -77,8 +80,9 @@ The findings and their covers are listed below.
      - Harmonics of the bridge drive move the zero crossings, up to 3.8%
        of linearity for a 5% third harmonic at the top.
      - high
-     - Low-pass drive: a 0.3 pF pole on the last limiter load and a
-       three-section ladder to the follower gate.
+     - Low-pass drive: a 0.5 pF pole on the last limiter load and a
+       three-section ladder to the follower gate. The top's third harmonic
+       is 1.4 to 1.8% over the corners.
      - row top_harmonic; sweep bench prints top_h2_pct, top_h3_pct and
        gate_h3_pct
 

@@ -52,6 +52,38 @@ three stages.
 With a difference-amplifier gain of 1 the OTA input pair kept only 115 mV
 of Vds - Vdsat at the fast corner. The gain is 0.75.
 
+1.7 Port amplifier swing at the fast corner
+-------------------------------------------
+
+With 78 kOhm loads the port amplifiers gave 264 mV peak at ff, 70 C and
+resistors low, 2.5 times 2nUT against the 3 that the Gilbert ports need.
+The loads are 90 kOhm, and the same run gives 3.8 times.
+
+1.8 Third harmonic at the fast corner
+-------------------------------------
+
+With resistors and capacitors low, the drive filter's poles move up, and the
+top node's third harmonic reached 2.04% against 2%. The last limiter load
+carries 0.5 pF instead of 0.3 pF, which gives 1.84% at fast and costs a
+quarter of the top amplitude at slow.
+
+1.9 Buffer standing current
+---------------------------
+
+The difference amplifier's inverting arm carries about 1 uA from the
+Gilbert common mode into audio, which the OTA had to sink. Its output
+offset of 10 to 19 mV moved with supply, so the centre error after trim
+reached 10.9 kHz at the fast corner. A 926 kOhm bleed from audio to vss
+now draws that current at balance.
+
+1.10 Balance resistance
+-----------------------
+
+The phasor model puts the balance at R3 = 969 Ohm. With the trim array,
+the port couplings and the buffer in place, the trim search at typical
+chose code 19 and then code 13, so R3n was moved to 1068 Ohm, where it
+chooses code 15.
+
 2. Benches
 ==========
 

@@ -26,12 +26,44 @@ OTA buffer low-pass filters the product into audio.
 
 ## Results
 
-The table below holds the figures of the last whole sign-off run on the
-schematic (`signoff run signoff/neper_quad.toml`, kind models). Rows
-that are not met, or whose bench is not built yet, are listed in
-`signoff/pending` and printed by CI.
+The table below is `spec/table.md` of the whole sign-off run
+`signoff run signoff/neper_quad.toml` on commit 21cf667, copied as the tool
+wrote it. Every figure comes from the schematic (kind models, no layout
+yet), at the corners tt (1.80 V, 27 C), slow (ss, 1.62 V, -20 C, passives
+high) and fast (ff, 1.98 V, 70 C, passives low), with six fixed-seed
+mismatch samples a corner for the centre rows. The run ended in SIGNOFF
+OPEN. Rows that are not measured yet stand in `signoff/pending`, which CI
+prints.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Supply current at 1.8 V, 27 C, typical | at most 270 | 210.33 | uA | tt | 210.33 | 210.33 | met on the schematic |
+| Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -0.64192 | dB | fast | -0.64192 | -0.06678 | met on the schematic |
+| Audio buffer phase margin | at least 55 | 105.26 | deg | slow | 105.26 | 112.5 | met on the schematic |
+| Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span | at most 3 | 2.6115 | % | slow | 1.5278 | 2.6115 | met on the schematic |
+| Centre error after one trim at 27 C and 1.8 V, with mismatch | at most 15 | 5.659 | kHz | fast sample 3 | 0.0086491 | 5.659 | met on the schematic |
+| Centre error before trim, at the nominal code 15, reported only | no limit | 4.7806 | kHz | tt sample 1 | 0.64005 | 20.344 | measured on the schematic (stretch) |
+| Recovered-audio THD at 31 mV input, 75 kHz deviation, 1 kHz | at most 3 |  | % |  |  |  | not measured |
+| AM rejection at 10 mV input with 30% AM | at least 30 |  | dB |  |  |  | not measured |
+| Model against transistors on discriminator slope | at most 10 |  | % |  |  |  | not measured |
+| Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| S/N at 10 mV input and 22.5 kHz deviation, noise estimated from .noise | at least 50 |  | dB |  |  |  | not measured (stretch) |
+| Limiter output for 1 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -2.4064 | dB | fast | -2.4064 | -0.15738 | met on the schematic (stretch) |
+| Self-checking bench of the trim decoder against its model | at most 0 |  |  |  |  |  | not measured |
+| Unknown outputs of the trim decoder in the Icarus reset test | at most 0 |  |  |  |  |  | not measured |
+| Routing and DRC violations of the decoder after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Worst slack of the decoder at the slow corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst slack of the decoder at the fast corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Port amplifier output, peak differential, as a multiple of 2nUT | at least 3 | 3.7706 |  | fast | 3.7706 | 7.3316 | met on the schematic |
+| Third harmonic at the bridge top, share of the fundamental | at most 2 | 1.8419 | % | fast | 1.3795 | 1.8419 | met on the schematic |
+| Limiter output, peak, with the input terminated and kicked, through a real supply | at most 1 | 0.034036 | mV | tt | 0.034036 | 0.034036 | met on the schematic |
+
+The last three rows are the project's own: the port amplifiers' output as
+a multiple of 2nUT at the corner's temperature, the third harmonic at the
+bridge top, and the quiet-input run through a real supply (section 5).
+The linearity and centre rows are held on the schematic until the core is
+drawn and extracted.
 
 ## Sign-off
 
@@ -59,7 +91,24 @@ the decoder, runs `make test`, runs `signoff run` on each configuration in
 
 ## Measurements
 
-MEASUREMENTS
+The figures below were measured once, and are not timed tests.
+
+| Quantity | Value | Run |
+|---|---|---|
+| CPU time of one whole-macro transient at tt (11 us, 0.5 ns maximum step) | 60 s | `/usr/bin/time ngspice -b trim_code15.sp` in the sweep bench's tt folder of the run above, machine otherwise idle |
+| Wall time of the spec check, 8 cores | 955 s | the run above |
+| Wall time of .ci/run, 8 cores | CI_WALL | CI_RUN |
+
+The CPU time is twice the 30 s for 8 us that was planned, because the
+discriminator output needs the 0.5 ns step (doc/failures.rst, section 2.2).
+
+## Supply and ground impedance
+
+The macro allows at most 5 Ohm and 2 nH in each of vdd and vss between its
+pins and the board's decoupling, with the IF source and the resonator
+returned to the board ground. The quiet bench holds this case at typical
+(0.034 mV of residual limiter output in the run above). Hand runs of the
+same bench at tt with 1 nH gave 0.016 mV at 10 Ohm and 0.23 mV at 30 Ohm.
 
 ## Layout of the repository
 
