@@ -7,10 +7,23 @@ export PDK_ROOT
 
 CONFIG        := signoff/neper_quad.toml
 DECODER_BUILD := build/decoder
+VENV          := build/venv
+WITH_VENV     := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all decoder main test signoff clean
+.PHONY: all venv decoder main test signoff clean
 
-all: decoder
+all: venv decoder
+
+# ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ------------------------------------------------------------------------------
 # trim decoder
@@ -30,14 +43,14 @@ $(DECODER_BUILD)/nq_trim_decode.spice: $(DECODER_BUILD)/nq_trim_decode.json pyth
 # main job, tests and sign-off
 # ------------------------------------------------------------------------------
 
-main: decoder
-	signoff sim $(CONFIG) sweep --corner tt
+main: venv decoder
+	$(WITH_VENV) signoff sim $(CONFIG) sweep --corner tt
 
-test: decoder
-	python3 -m pytest -q -p no:cacheprovider
+test: venv decoder
+	$(WITH_VENV) python -m pytest -q -p no:cacheprovider
 
-signoff: decoder
-	signoff run $(CONFIG)
+signoff: venv decoder
+	$(WITH_VENV) signoff run $(CONFIG)
 
 clean:
 	rm -rf build

@@ -31,11 +31,13 @@ def environment():
     return header, netlist, folder, corner
 
 
-def centre_run(header, netlist, folder, name, conditions, code):
+def centre_run(header, netlist, folder, name, conditions, code, probe=False):
     """Centre error in kHz from one run at 10.700 MHz and a step of 25 kHz above."""
     run = macro.run_staircase(header, netlist, folder, name, conditions, code,
-                              [macro.CENTRE_HZ, macro.CENTRE_HZ + SLOPE_STEP_HZ])
+                              [macro.CENTRE_HZ, macro.CENTRE_HZ + SLOPE_STEP_HZ], probe_step=0 if probe else None)
     slope = (run.volts[1] - run.volts[0]) / (SLOPE_STEP_HZ / 1e3)
+    if probe:
+        return measure.centre_error_khz(run.volts[0], slope), slope, run.probes
     return measure.centre_error_khz(run.volts[0], slope), slope
 
 
@@ -59,7 +61,7 @@ def sweep():
     run = macro.run_staircase(header, netlist, folder, "sweep", corner, found.code, SWEEP_HZ, probe_step=middle)
     freqs, volts = np.array(run.freq_hz), np.array(run.volts)
     for freq, value in zip(freqs, volts):
-        print(f"* {freq / 1e6:.3f} MHz  {value * 1e3:+.3f} mV")
+        say(f"out_{freq / 1e3:.0f}khz_mv", value * 1e3)
     say("monotonic", measure.monotonic(freqs, volts))
     say("linearity_pct", measure.linearity_pct(freqs, volts))
     say("slope_mv_per_khz", measure.slope_v_per_khz(freqs, volts) * 1e3)
@@ -68,23 +70,27 @@ def sweep():
     say("trim_pinned", int(bool(found.pinned)))
     say("idd_ua", run.idd_ua)
 
-    # drive and port levels at 10.700 MHz
-    top, gate = run.probes["top"], run.probes["gate"]
+    drive_levels(run.probes, corner)
+
+
+def drive_levels(probes, corner):
+    """Bridge drive and port levels at 10.700 MHz."""
+    top, gate = probes["top"], probes["gate"]
     say("top_mv", top[1] * 1e3)
     say("top_h2_pct", 100 * top[2] / top[1])
     say("top_h3_pct", 100 * top[3] / top[1])
     say("gate_h3_pct", 100 * gate[3] / gate[1])
-    say("port_in_mv", run.probes["lo_in"][1] * 1e3)
-    say("port_lo_mv", run.probes["lo_q"]["peak"] * 1e3)
-    say("port_rf_mv", run.probes["rf_q"]["peak"] * 1e3)
+    say("port_in_mv", probes["lo_in"][1] * 1e3)
+    say("port_lo_mv", probes["lo_q"]["peak"] * 1e3)
+    say("port_rf_mv", probes["rf_q"]["peak"] * 1e3)
     thermal = 2 * SLOPE_FACTOR * BOLTZMANN_Q * (corner.temp + 273.15)
-    say("port_margin", min(run.probes["lo_q"]["peak"], run.probes["rf_q"]["peak"]) / thermal)
+    say("port_margin", min(probes["lo_q"]["peak"], probes["rf_q"]["peak"]) / thermal)
 
 
 def centre():
     header, netlist, folder, corner = environment()
     found = trim_search(header, netlist, folder)
-    error, slope = centre_run(header, netlist, folder, "corner_trimmed", corner, found.code)
+    error, slope, probes = centre_run(header, netlist, folder, "corner_trimmed", corner, found.code, probe=True)
     untrimmed, _ = centre_run(header, netlist, folder, "corner_nominal", corner, trim.NOMINAL)
     say("error_khz", abs(error))
     say("error_signed_khz", error)
@@ -93,6 +99,7 @@ def centre():
     say("trim_code", found.code)
     say("trim_pinned", int(bool(found.pinned)))
     say("slope_mv_per_khz", slope * 1e3)
+    drive_levels(probes, corner)
 
 
 if __name__ == "__main__":

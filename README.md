@@ -24,7 +24,7 @@ OTA buffer low-pass filters the product into audio.
  iref 1 uA -[ bias, two RC-filtered gate lines ]- limiter tails | all other blocks
 ```
 
-## Results
+## 1. Results
 
 The table below is `spec/table.md` of the whole sign-off run
 `signoff run signoff/neper_quad.toml` on commit 21cf667, copied as the tool
@@ -61,11 +61,11 @@ prints.
 
 The last three rows are the project's own: the port amplifiers' output as
 a multiple of 2nUT at the corner's temperature, the third harmonic at the
-bridge top, and the quiet-input run through a real supply (section 5).
+bridge top, and the quiet-input run through a real supply (section 5 of this page).
 The linearity and centre rows are held on the schematic until the core is
 drawn and extracted.
 
-## Sign-off
+## 2. Sign-off
 
 The project needs the `signoff` command of its machine, which runs every
 bench at the corners of `signoff/neper_quad.limits.toml` and judges each
@@ -73,23 +73,27 @@ figure. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
-## Commands
+## 3. Commands
 
-The main job runs the whole macro at typical: the trim search at 27 C and
-1.8 V, then the static sweep of the IF over 10.625 to 10.775 MHz, printed.
+Both commands set up what they need first: the Python packages of
+`requirements.txt` in a venv under `build/`, and the decoder's gate
+netlist, synthesised from the RTL. The main job runs the whole macro at
+typical, the trim search at 27 C and 1.8 V and then the static sweep of
+the IF over 10.625 to 10.775 MHz, and prints the sweep.
 
     make main
 
-The tests (known-answer tests of the trim search, the sweep measurements,
-the harmonic estimate, the ngspice runner and the decoder netlist) run with
+The tests are the known-answer tests of the trim search, the sweep
+measurements, the harmonic estimate, the deck builder, the ngspice runner
+and the decoder netlist.
 
     make test
 
-`.ci/run` installs the Python packages into a venv under `build/`, builds
-the decoder, runs `make test`, runs `signoff run` on each configuration in
-`signoff/` and prints `signoff/pending`.
+`.ci/run` runs `make test`, then `signoff run` on each configuration in
+`signoff/`, and prints `signoff/pending`. numpy, scipy, pytest and
+matplotlib come from PyPI, and ngspice, Yosys and the kit from the machine.
 
-## Measurements
+## 4. Measurements
 
 The figures below were measured once, and are not timed tests.
 
@@ -102,7 +106,7 @@ The figures below were measured once, and are not timed tests.
 The CPU time is twice the 30 s for 8 us that was planned, because the
 discriminator output needs the 0.5 ns step (doc/failures.rst, section 2.2).
 
-## Supply and ground impedance
+## 5. Supply and ground impedance
 
 The macro allows at most 5 Ohm and 2 nH in each of vdd and vss between its
 pins and the board's decoupling, with the IF source and the resonator
@@ -110,7 +114,9 @@ returned to the board ground. The quiet bench holds this case at typical
 (0.034 mV of residual limiter output in the run above). Hand runs of the
 same bench at tt with 1 nH gave 0.016 mV at 10 Ohm and 0.23 mV at 30 Ohm.
 
-## Layout of the repository
+## 6. Layout of the repository
+
+The sources are placed as follows.
 
 | Folder | Contents |
 |---|---|
