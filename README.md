@@ -101,7 +101,7 @@ The figures below were measured once, and are not timed tests.
 |---|---|---|
 | CPU time of one whole-macro transient at tt (11 us, 0.5 ns maximum step) | 60 s | `/usr/bin/time ngspice -b trim_code15.sp` in the sweep bench's tt folder of the run above, machine otherwise idle |
 | Wall time of the spec check, 8 cores | 955 s | the run above |
-| Wall time of .ci/run, 8 cores | 1175 s | `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone of commit c6b7866; its spec check took 1103 s and ended in SIGNOFF OPEN |
+| Wall time of .ci/run, 8 cores | 1083 s | `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone of commit d730b4d; its spec check took 1014 s and ended in SIGNOFF OPEN with the figures of the table in section 1 |
 
 The CPU time is twice the 30 s for 8 us that was planned, because the
 discriminator output needs the 0.5 ns step (doc/failures.rst, section 2.2).
