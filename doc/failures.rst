@@ -19,7 +19,9 @@ tail is now sized from its simulated current, not from the finger count.
 The first limiter, with 25 kOhm loads, gave 55 dB at 10.7 MHz and
 typical process, not the planned 70 dB. The pairs run at gm/Id near 19, not
 in deep weak inversion. The loads were raised to 32 kOhm (0.5 V of swing),
-which gave 63 dB.
+which gave 63 dB. At the fast corner 1 mV still came out 5.4 dB below the
+large-signal level, so the loads are now 40 kOhm, and the same bench gives
+-2.4 dB there.
 
 1.3 Drive from a tap near vdd
 -----------------------------
