@@ -10,7 +10,8 @@ They worked concrete cases by hand and with a phasor model of the bridge, and
 no circuit was simulated then. A second reading of the plan added the cases
 of section 3. Each row below gives the failing case, its severity, the fix
 that the design took, and the bench or test that now covers it. A cover that
-is not built yet is listed in ``signoff/pending``.
+is not built yet is listed in ``signoff/pending``. Figures in the fixes come
+from the whole sign-off run on commit 21cf667, on the schematic.
 
 2. Findings of the first review
 ===============================

@@ -59,3 +59,11 @@ def test_probe_reader_fails_on_missing_column(tmp_path):
     np.savetxt(path, np.column_stack([time, np.sin(time)] * 3))
     with pytest.raises(Exception):
         macro.read_probes(path, 10.7e6, [0.0, math.inf], 0)
+
+
+def test_probes_written_only_when_asked():
+    conditions = macro.Conditions(vdd=1.8, temp=27.0)
+    asked, _ = macro.staircase_deck("* h", "c.spice", conditions, 15, [10.7e6, 10.725e6], 0.01, True)
+    plain, count = macro.staircase_deck("* h", "c.spice", conditions, 15, [10.7e6, 10.725e6], 0.01, False)
+    assert "wrdata probes.txt" in asked and "wrdata" not in plain
+    assert count == 2 and "meas tran vout1 avg vout" in plain

@@ -85,7 +85,7 @@ def code_sources(code, vdd):
     return lines
 
 
-def staircase_deck(header, netlist, conditions, code, freqs, amp, probe_window=None):
+def staircase_deck(header, netlist, conditions, code, freqs, amp, probes=False):
     stop = step_times(len(freqs))[-1] + (FIRST_STEP if len(freqs) == 1 else NEXT_STEP)
     ends = step_times(len(freqs))[1:] + [stop]
     lines = [
@@ -114,14 +114,14 @@ def staircase_deck(header, netlist, conditions, code, freqs, amp, probe_window=N
     for index, end in enumerate(ends):
         lines.append(f"meas tran vout{index} avg vout from={end - AVERAGE:.6g} to={end:.6g}")
     lines.append(f"meas tran idd avg isup from={ends[0] - AVERAGE:.6g} to={ends[0]:.6g}")
-    if probe_window is not None:
+    if probes:
         lines.append("wrdata probes.txt " + " ".join(f"v({node})" for node in PROBE_NODES.values()))
     lines += [".endc", ".end", ""]
     return "\n".join(lines), len(ends)
 
 
 def run_staircase(header, netlist, folder, name, conditions, code, freqs, amp=0.010, probe_step=None):
-    text, count = staircase_deck(header, netlist, conditions, code, freqs, amp, probe_step)
+    text, count = staircase_deck(header, netlist, conditions, code, freqs, amp, probe_step is not None)
     names = [f"vout{index}" for index in range(count)] + ["idd"]
     values = spice.run_deck(text, folder, name, names)
     probes = {}

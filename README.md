@@ -104,7 +104,7 @@ The figures below were measured once, and are not timed tests.
 | Wall time of .ci/run, 8 cores | 1083 s | `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone of commit d730b4d; its spec check took 1014 s and ended in SIGNOFF OPEN with the figures of the table in section 1 |
 
 The CPU time is twice the 30 s for 8 us that was planned, because the
-discriminator output needs the 0.5 ns step (doc/failures.rst, section 2.2).
+discriminator output needs the 0.5 ns step (doc/failures.rst, section 2.3).
 
 ## 5. Supply and ground impedance
 
