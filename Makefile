@@ -6,13 +6,17 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CONFIG        := signoff/neper_quad.toml
+CORE_CONFIG   := signoff/nq_core.toml
 DECODER_BUILD := build/decoder
+LAYOUT_BUILD  := build/layout
 VENV          := build/venv
 WITH_VENV     := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
+MAGIC         := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORNERS       := tt slow fast
 
-.PHONY: all venv decoder main test signoff clean
+.PHONY: all venv decoder layout picture main test signoff settling crossings clean
 
-all: venv decoder
+all: venv decoder layout
 
 # ------------------------------------------------------------------------------
 # Python packages
@@ -26,31 +30,71 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # ------------------------------------------------------------------------------
-# trim decoder
+# Trim decoder
 # ------------------------------------------------------------------------------
 
 decoder: $(DECODER_BUILD)/nq_trim_decode.spice
 
-# abc can hang when TERM is unset and TMPDIR is long, so TMPDIR is set here.
-$(DECODER_BUILD)/nq_trim_decode.json: rtl/nq_trim_decode.sv rtl/synth.tcl
+$(DECODER_BUILD)/nq_trim_decode.vvp: rtl/nq_trim_decode.sv rtl/nq_trim_decode_cosim.sv
 	mkdir -p $(DECODER_BUILD)
-	TMPDIR=/tmp yosys -q -l $(DECODER_BUILD)/synth.log -p "tcl rtl/synth.tcl $(DECODER_BUILD)"
+	iverilog -g2012 -s nq_trim_decode_cosim -o $@ rtl/nq_trim_decode_cosim.sv rtl/nq_trim_decode.sv
 
-$(DECODER_BUILD)/nq_trim_decode.spice: $(DECODER_BUILD)/nq_trim_decode.json python/nq/decoder_netlist.py
-	python3 python/nq/decoder_netlist.py $< $@
+# Every run folder is a different place, so the copy names the compiled RTL
+# by its absolute path.
+$(DECODER_BUILD)/nq_trim_decode.spice: cells/nq_trim_decode.spice $(DECODER_BUILD)/nq_trim_decode.vvp
+	sed 's|"build/decoder/nq_trim_decode.vvp"|"$(CURDIR)/$(DECODER_BUILD)/nq_trim_decode.vvp"|' $< > $@
+	grep -q '"$(CURDIR)/$(DECODER_BUILD)/nq_trim_decode.vvp"' $@
 
 # ------------------------------------------------------------------------------
-# main job, tests and sign-off
+# Core layout
 # ------------------------------------------------------------------------------
 
-main: venv decoder
+layout: $(LAYOUT_BUILD)/nq_core.spice
+
+$(LAYOUT_BUILD)/nq_core.gds: layout/nq_core.tcl layout/common.tcl layout/trim_bridge.tcl layout/portamp.tcl layout/gilbert.tcl
+	rm -rf $(LAYOUT_BUILD)
+	mkdir -p $(LAYOUT_BUILD)
+	$(MAGIC) layout/nq_core.tcl $(LAYOUT_BUILD) > $(LAYOUT_BUILD)/draw.log 2>&1
+	test -s $@
+
+$(LAYOUT_BUILD)/nq_core.spice: layout/extract.tcl $(LAYOUT_BUILD)/nq_core.gds
+	$(MAGIC) layout/extract.tcl $(LAYOUT_BUILD) > $(LAYOUT_BUILD)/extract.log 2>&1
+	grep -q '^.subckt nq_core' $@
+
+# The committed picture of the core, doc/nq_core.png, is written here.
+picture: $(LAYOUT_BUILD)/nq_core.gds
+	$${PYTHON_EXE:-python3} layout/render.py $< doc/nq_core.png 480
+
+# ------------------------------------------------------------------------------
+# Main job, tests and sign-off
+# ------------------------------------------------------------------------------
+
+main: venv decoder layout
 	$(WITH_VENV) signoff sim $(CONFIG) sweep --corner tt
 
-test: venv decoder
+test: venv decoder layout
 	$(WITH_VENV) python -m pytest -q -p no:cacheprovider
 
-signoff: venv decoder
+signoff: venv decoder layout
+	$(WITH_VENV) signoff run $(CORE_CONFIG)
 	$(WITH_VENV) signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Runs outside CI
+# ------------------------------------------------------------------------------
+
+# The sweep bench at every corner, as in CI and with steps three times as
+# long; the outputs must agree within 0.1% of span.
+settling: venv decoder layout
+	rm -rf build/settling
+	$(WITH_VENV) signoff sim $(CONFIG) sweep --out build/settling/usual > build/settling.usual.log 2>&1 & \
+	NQ_STEP_SCALE=3 $(WITH_VENV) signoff sim $(CONFIG) sweep --out build/settling/long > build/settling.long.log 2>&1 & \
+	wait
+	PYTHONPATH=python $(VENV)/bin/python -m nq.settling build/settling/usual build/settling/long
+
+# Each block's shortest bench at the crossings of the specification's ranges.
+crossings: venv decoder layout
+	$(WITH_VENV) signoff run signoff/macro/crossings.toml
 
 clean:
 	rm -rf build

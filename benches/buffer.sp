@@ -1,6 +1,6 @@
 neper-quad audio buffer: loop gain, gain and supply current
 * ==============================================================================
-* buffer.sp  audio buffer loop gain, gain and supply current
+* buffer.sp  audio buffer loop gain, offset and supply current
 * ==============================================================================
 
 .include ../cells/nq_bias.spice
@@ -58,9 +58,11 @@ set num_threads=1
 op
 let idd_ua = i(vbuffer) * 1e6
 let audio_dc_v = v(audio)
+let offset_mv = (v(audio) - v(audio_ref)) * 1e3
 let rout = (v(xbuffer.out) - v(audio)) / @r.xbuffer.xrout.rbody[i]
 print idd_ua
 print audio_dc_v
+print offset_mv
 
 * voltage injection, 1 A across rout
 alter ivoltage acmag = 1
@@ -97,6 +99,19 @@ meas ac loop_gain_db find loop_magnitude at=1
 * closed-loop gain, audio against audio_ref
 let gain = db((v(audio) - v(audio_ref)) / (v(gilp) - v(giln)))
 meas ac gain_db find gain at=1k
+
+* ------------------------------------------------------------------------------
+* Offset at balance at both supply ends
+* ------------------------------------------------------------------------------
+
+alter vsupply dc = 1.62
+op
+let offset_low_mv = (v(audio) - v(audio_ref)) * 1e3
+print offset_low_mv
+alter vsupply dc = 1.98
+op
+let offset_high_mv = (v(audio) - v(audio_ref)) * 1e3
+print offset_high_mv
 .endc
 
 .end

@@ -6,9 +6,6 @@ limiter output level against input level
 .include "../cells/nq_bias.spice"
 .include "../cells/nq_limiter.spice"
 .include "../cells/nq_follower.spice"
-.include "../cells/nq_bridge.spice"
-.include "../cells/nq_trim.spice"
-.include "../cells/nq_portamp.spice"
 .include "models/bvd_resonator.spice"
 
 .param amp=100m
@@ -23,16 +20,16 @@ vif     src  0  sin(0 {amp} 10.7meg)
 rsrc    src  if_in  1k
 
 * limiter and its load
-* The trim lines hold code 15, the nominal balance.
+* The follower drives the drawn core, whose trim lines hold code 15, the
+* nominal balance, through the decoder's output resistance.
 xlim    vdd 0 if_in vbn_lim lim_p lim_n  nq_limiter
 xfol    vdd 0 lim_p vbn top  nq_follower
-xbridge 0 top tapa res lo_p lo_n rf_p rf_n  nq_bridge
-xtrim   0 top res hi hi hi lo lo lo lo hi hi  nq_trim
-xlo     vdd 0 lo_p lo_n vbn lo_qp lo_qn  nq_portamp
-xrf     vdd 0 rf_p rf_n vbn rf_qp rf_qn  nq_portamp
+xcore   vdd 0 vbn top res hi hi hi lo lo lo lo hi hi gil_p gil_n  nq_core
 xres    res 0 bvd_resonator
 rhi     vdd hi 1k
 rlo     lo  0  1k
+rgilp   gil_p  vdd  1meg
+rgiln   gil_n  vdd  1meg
 
 .save v(lim_p) v(lim_n)
 

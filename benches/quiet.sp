@@ -18,15 +18,18 @@ rvss    vss  vss_l  5
 lvss    vss_l  0  2n
 iref    vdd  iref  1u
 
-* terminated input, kicked by a 1 mV step
-vkick   src  0  pwl(0 0 100n 0 102n 1m)
+* terminated input, kicked by a 10 uV step
+* The kick stays in the chain's linear range, where a stable chain rings down
+* in a few microseconds. A 1 mV kick drove every stage into limiting, and
+* the coupling capacitors then took 9 us to recover at the slow corner.
+vkick   src  0  pwl(0 0 0.5u 0 0.502u 10u)
 rsrc    src  if_in  1k
 
 vhi     chi  vss  {vdd}
 rc0     chi  code0  1k
 rc1     chi  code1  1k
 rc2     chi  code2  1k
-rc3     code3  vss  1k
+rc3     chi  code3  1k
 rc4     code4  vss  1k
 
 xdut    vdd vss iref if_in res code0 code1 code2 code3 code4 audio audio_ref  neper_quad

@@ -19,7 +19,7 @@ vhi     chi  0  {vdd}
 rc0     chi  code0  1k
 rc1     chi  code1  1k
 rc2     chi  code2  1k
-rc3     code3  0  1k
+rc3     chi  code3  1k
 rc4     code4  0  1k
 
 xdut    vdd 0 iref if_in res code0 code1 code2 code3 code4 audio audio_ref  neper_quad

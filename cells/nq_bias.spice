@@ -18,4 +18,10 @@ xclim   vbn_lim  vss       sky130_fd_pr__cap_mim_m3_1  w=50   l=50
 xrgen   iref   vbn      vss  sky130_fd_pr__res_high_po  w=0.35 l=330
 xcgen   vbn      vss       sky130_fd_pr__cap_mim_m3_1  w=50   l=50
 
+* wire loads
+* Estimated from each net's planned route on met1, about 0.09 fF/um for a
+* 0.3 um wire (25.8 aF/um2 of area and 40.6 aF/um of each edge to the
+* substrate), rounded up to whole femtofarads.
+cwiref    iref     vss  3f    $ diode and two filter resistors, 30 um
+
 .ends nq_bias

@@ -6,9 +6,10 @@
 
 * ratio arm
 * R1 = R2 = 5 kOhm, so the arm loads the top node four times less than the
-* resonator arm and tap A sits at exactly half the top.
-xr1     top   tapa vss  sky130_fd_pr__res_high_po  w=2 l=30
-xr2     tapa  vss  vss  sky130_fd_pr__res_high_po  w=2 l=30
+* resonator arm and tap A sits at exactly half the top. The 2.85 um width is
+* the generator's, and 43.25 um keeps the 5.08 kOhm of the first cut.
+xr1     top   tapa vss  sky130_fd_pr__res_high_po  w=2.85 l=43.25
+xr2     tapa  vss  vss  sky130_fd_pr__res_high_po  w=2.85 l=43.25
 
 * port couplings
 * One matched group of four. Tap A feeds both port amplifiers.

@@ -27,15 +27,16 @@ xcfbn      minus      audio            sky130_fd_pr__cap_mim_m3_1  w=23    l=23
 
 * input pair
 * w/l of 8 gives gm/Id near 18 at 8 uA. A wider pair would lift the tail and
-* push the diode side towards triode.
-xmplus     mirror     plus       tail  vss  sky130_fd_pr__nfet_01v8  w=16  l=2    nf=4   ad=4.64   as=4.64   pd=34.32  ps=34.32
-xmminus    out        minus      tail  vss  sky130_fd_pr__nfet_01v8  w=16  l=2    nf=4   ad=4.64   as=4.64   pd=34.32  ps=34.32
+* push the diode side towards triode. The 4 um length lowers the offset that
+* the unequal drain voltages of the two sides leave.
+xmplus     mirror     plus       tail  vss  sky130_fd_pr__nfet_01v8  w=32  l=4    nf=4   ad=9.28   as=9.28   pd=66.32  ps=66.32
+xmminus    out        minus      tail  vss  sky130_fd_pr__nfet_01v8  w=32  l=4    nf=4   ad=9.28   as=9.28   pd=66.32  ps=66.32
 
 * mirror load
-* The 1.8 V PMOS needs 0.9 V to 1.05 V of gate drive over the corners. Wide,
-* short devices keep the mirror node high enough for the input pair at 1.62 V.
-xmdiode    mirror     mirror     vdd   vdd  sky130_fd_pr__pfet_01v8  w=80  l=0.5  nf=16  ad=23.20  as=23.20  pd=169.28 ps=169.28
-xmload     out        mirror     vdd   vdd  sky130_fd_pr__pfet_01v8  w=80  l=0.5  nf=16  ad=23.20  as=23.20  pd=169.28 ps=169.28
+* The 1.8 V PMOS needs 0.9 V to 1.05 V of gate drive over the corners. Wide
+* devices keep the mirror node high enough for the input pair at 1.62 V.
+xmdiode    mirror     mirror     vdd   vdd  sky130_fd_pr__pfet_01v8  w=320 l=2    nf=16  ad=92.80  as=92.80  pd=649.28 ps=649.28
+xmload     out        mirror     vdd   vdd  sky130_fd_pr__pfet_01v8  w=320 l=2    nf=16  ad=92.80  as=92.80  pd=649.28 ps=649.28
 
 * tail, 16 reference fingers for about 15 uA
 xmtail     tail       vbn        vss   vss  sky130_fd_pr__nfet_01v8  w=32  l=2    nf=16  ad=9.28   as=9.28   pd=73.28  ps=73.28
@@ -46,17 +47,32 @@ xmtail     tail       vbn        vss   vss  sky130_fd_pr__nfet_01v8  w=32  l=2  
 * testbench breaks the loop here by injecting across it.
 xrout      out        audio      vss   sky130_fd_pr__res_high_po   w=0.35  l=5
 
-* output bleed
-* The inverting arm carries about 1 uA from the Gilbert common mode into
-* audio, which the OTA would have to sink with a 10 to 19 mV output offset
-* that drifts with supply. 926 kOhm to vss draws that current at balance.
-xrbleed    audio      vss        vss   sky130_fd_pr__res_high_po   w=0.35  l=928
-
-* mid-supply reference
-* The top arm is the longer one because the reference arm of the difference
-* amplifier feeds about 0.9 uA from the Gilbert outputs into audio_ref.
-xrreftop   vdd        audio_ref  vss   sky130_fd_pr__res_high_po   w=0.35  l=195
-xrrefbot   audio_ref  vss        vss   sky130_fd_pr__res_high_po   w=0.35  l=165
+* reference
+* audio_ref hangs a fixed IR drop below vdd, like the Gilbert common mode,
+* so the standing current of the arms is set by two drops of the same
+* resistor type and bias line and no longer moves with supply. The output
+* then sits a fixed drop below vdd, as the mirror node does, and the drain
+* voltages of the two OTA sides stay apart by a constant. A divider of vdd
+* let the offset move 11 mV/V with supply.
+xrreftop   vdd        audio_ref  vss   sky130_fd_pr__res_high_po   w=0.35  l=820
+xmrefsink  audio_ref  vbn        vss   vss  sky130_fd_pr__nfet_01v8  w=4   l=2    nf=2   ad=1.16   as=1.16   pd=9.16   ps=9.16
 xcref      audio_ref  vss              sky130_fd_pr__cap_mim_m3_1  w=50    l=50
+
+* output bleed
+* One reference finger draws the inverting arm's standing current, about
+* 0.8 uA, out of audio, so the OTA need not sink it. Both track the bias.
+xmbleed    audio      vbn        vss   vss  sky130_fd_pr__nfet_01v8  w=2   l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* wire loads
+* Estimated from each net's planned route on met1, about 0.09 fF/um for a
+* 0.3 um wire (25.8 aF/um2 of area and 40.6 aF/um of each edge to the
+* substrate), rounded up to whole femtofarads.
+cwlowp    lowpass_p  vss  3f  $ low-pass cap and arms, 30 um
+cwlown    lowpass_n  vss  3f
+cwplus    plus       vss  2f  $ OTA inputs and feedback, 20 um
+cwminus   minus      vss  2f
+cwmirror  mirror     vss  2f
+cwout     out        vss  2f
+cwtail    tail       vss  1f
 
 .ends nq_buffer

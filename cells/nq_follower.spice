@@ -26,4 +26,21 @@ xms     src   vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=100 l=2 nf=50 ad=14.5 as
 * bridge coupling
 xcd     src   top       sky130_fd_pr__cap_mim_m3_1  w=173 l=173
 
+* top shunt
+* 10 pF at the top tunes out part of the resonator arm's inductance at the
+* fundamental, which keeps the top's amplitude, and shunts its third
+* harmonic, which the ladder alone held only to 2.07% at 10.625 MHz and the
+* fast corner. It does not move the balance, because both ports take their
+* inputs from the top.
+xcs     top   vss       sky130_fd_pr__cap_mim_m3_1  w=70 l=70
+
+* wire loads
+* Estimated from each net's planned route on met1, about 0.09 fF/um for a
+* 0.3 um wire (25.8 aF/um2 of area and 40.6 aF/um of each edge to the
+* substrate), rounded up to whole femtofarads.
+cwn1      n1       vss  2f    $ ladder nodes, 20 um each
+cwn2      n2       vss  2f
+cwgate    gate     vss  2f
+cwsrc     src      vss  3f    $ follower, sink and Cd, 30 um
+
 .ends nq_follower

@@ -5,10 +5,11 @@
 .subckt nq_gilbert vdd vss lo_p lo_n rf_p rf_n vbn outp outn
 
 * bias levels
-* 0.70 vdd for the quad gates and 0.45 vdd for the lower pair, about 4 uA.
+* 0.70 vdd for the quad gates and 0.55 vdd for the lower pair, about 4 uA.
+* At 0.45 vdd the tail fell to 50 mV at ss, -20 C and 1.62 V.
 xrq1    vdd  vq   vss  sky130_fd_pr__res_high_po  w=0.35 l=145
-xrq2    vq   vl   vss  sky130_fd_pr__res_high_po  w=0.35 l=121
-xrq3    vl   vss  vss  sky130_fd_pr__res_high_po  w=0.35 l=218
+xrq2    vq   vl   vss  sky130_fd_pr__res_high_po  w=0.35 l=73
+xrq3    vl   vss  vss  sky130_fd_pr__res_high_po  w=0.35 l=266
 xcq     vq   vss       sky130_fd_pr__cap_mim_m3_1  w=20 l=20
 xcl     vl   vss       sky130_fd_pr__cap_mim_m3_1  w=20 l=20
 

@@ -27,6 +27,16 @@ xrln    vdd  outn vss  sky130_fd_pr__res_high_po  w=0.35 l=39.2
 * tail
 xmt     tail vbn_lim vss vss  sky130_fd_pr__nfet_01v8  w=26 l=2 nf=13 ad=3.8 as=4.2 pd=33 ps=37
 
+* wire loads
+* Estimated from each net's planned route on met1, about 0.09 fF/um for a
+* 0.3 um wire (25.8 aF/um2 of area and 40.6 aF/um of each edge to the
+* substrate), rounded up to whole femtofarads.
+cwinp     inp      vss  4f    $ coupling cap, bias resistor and gate, 40 um
+cwinn     inn      vss  4f
+cwoutp    outp     vss  5f    $ drain, load and next coupling cap, 55 um
+cwoutn    outn     vss  5f
+cwtail    tail     vss  1f    $ common source, 10 um
+
 .ends nq_limiter_stage
 
 * ------------------------------------------------------------------------------
@@ -50,6 +60,16 @@ xclp    outp vss       sky130_fd_pr__cap_mim_m3_1  w=15.5 l=15.5
 xcln    outn vss       sky130_fd_pr__cap_mim_m3_1  w=15.5 l=15.5
 
 xmt     tail vbn_lim vss vss  sky130_fd_pr__nfet_01v8  w=26 l=2 nf=13 ad=3.8 as=4.2 pd=33 ps=37
+
+* wire loads
+* Estimated from each net's planned route on met1, about 0.09 fF/um for a
+* 0.3 um wire (25.8 aF/um2 of area and 40.6 aF/um of each edge to the
+* substrate), rounded up to whole femtofarads.
+cwinp     inp      vss  4f
+cwinn     inn      vss  4f
+cwoutp    outp     vss  5f
+cwoutn    outn     vss  5f
+cwtail    tail     vss  1f
 
 .ends nq_limiter_drive
 
@@ -84,5 +104,13 @@ xs4     vdd vss g4p g4n o4p o4n vcm vbn_lim  nq_limiter_stage
 xc4p    o4p  g5p       sky130_fd_pr__cap_mim_m3_1  w=22 l=22
 xc4n    o4n  g5n       sky130_fd_pr__cap_mim_m3_1  w=22 l=22
 xs5     vdd vss g5p g5n lim_p lim_n vcm vbn_lim  nq_limiter_drive
+
+* wire loads
+* Estimated from each net's planned route on met1, about 0.09 fF/um for a
+* 0.3 um wire (25.8 aF/um2 of area and 40.6 aF/um of each edge to the
+* substrate), rounded up to whole femtofarads.
+cwvcm     vcm      vss  27f   $ along all five stages, 300 um
+cwg1p     g1p      vss  2f    $ input cap to stage 1, 20 um
+cwg1n     g1n      vss  2f
 
 .ends nq_limiter

@@ -25,7 +25,7 @@ xmt     tail vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=14 l=2 nf=7 ad=2.3 as=2.6
 .subckt nq_portamp vdd vss inp inn vbn outp outn
 
 * Three stages, not two: a stage gives only 12 dB at 4 uA a side, and the
-* port inputs are 10 to 25 mV.
+* port inputs are 6.5 to 11 mV peak.
 
 * common-mode level
 xrv1    vdd  vcm  vss  sky130_fd_pr__res_high_po  w=0.35 l=190

@@ -8,10 +8,12 @@ design_review.rst  findings of the plan's design review
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases by hand and with a phasor model of the bridge, and
 no circuit was simulated then. A second reading of the plan added the cases
-of section 3. Each row below gives the failing case, its severity, the fix
+of section 3, and a review of the first cut as built added the findings of
+section 4. Each row below gives the failing case, its severity, the fix
 that the design took, and the bench or test that now covers it. A cover that
-is not built yet is listed in ``signoff/pending``. Figures in the fixes come
-from the whole sign-off run on commit 21cf667, on the schematic.
+is not built yet is listed in ``signoff/pending``. Figures in the fixes of
+sections 2 and 3 come from the whole sign-off run on commit 21cf667, on the
+schematic, and those of section 4 from the runs named in doc/failures.rst.
 
 2. Findings of the first review
 ===============================
@@ -106,16 +108,86 @@ The case below was found by reading the plan, without simulation.
        an oscillation through the shared vss return, whose loop gain reaches
        about one at 5 Ohm.
      - high
-     - The quiet bench feeds vdd and vss through 1 Ohm and 1 nH each, and
+     - The quiet bench feeds vdd and vss through 5 Ohm and 2 nH each, and
        returns the IF source and the resonator to the board ground.
      - row quiet_input
 
-4. Checked and found sound
+4. Findings of the review of the first cut
+==========================================
+
+The first cut was reviewed again as built, from its netlists, benches and
+one whole-macro waveform. The findings and their covers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 10
+     - Each 4 us staircase step was averaged while the audio output still
+       settled, so a straight discriminator read 0.8 to 1% of linearity and
+       the centre runs' slope read 9 to 13% low.
+     - high
+     - Steps of 8.5 us from power-on and 6 us after a frequency or code
+       step, averaged over their last 1 us.
+     - make settling, which compares the sweep with one of steps three
+       times as long (README.md, section 4); row linearity
+   * - 11
+     - .ci/run took 6,460 s of CPU and would not fit a 2-core machine once
+       the core was extracted.
+     - high
+     - The core is simulated from the project's own extraction, with
+       parallel fingers merged and couplings under 0.25 fF dropped. The
+       decoder runs as its RTL under d_cosim. The trim search runs its
+       first two codes in one transient, shares its confirmation with the
+       corner run at typical, and the untrimmed error takes one more step
+       of that run.
+     - CPU time of .ci/run on a fresh clone, recorded in README.md
+   * - 12
+     - The buffer's offset at balance moved 11 mV/V with supply and 2.5 mV
+       from 27 C to -20 C, up to 3.5 kHz of centre error.
+     - medium
+     - audio_ref hangs a fixed IR drop below vdd, one reference finger
+       bleeds the standing current, and the input pair and mirror are
+       longer. The drift from the trim conditions to each corner is about
+       1 mV.
+     - buffer bench figures offset_low_mv and offset_high_mv; row
+       centre_error
+   * - 13
+     - top_harmonic and port_level were read at 10.700 MHz only, and the
+       third harmonic rises at the lower band edge.
+     - low
+     - Both rows are read at 10.625, 10.700 and 10.775 MHz and the worst is
+       judged. The read found 2.07% at the fast corner, and a 10 pF shunt
+       at the top now holds it below the limit.
+     - rows top_harmonic and port_level; tests/test_drive.py
+   * - 14
+     - The Gilbert tail sat near 50 mV at ss, -20 C and 1.62 V.
+     - medium
+     - The lower pair is biased at 0.55 vdd.
+     - sweep and centre benches print gilbert_tail_v
+   * - 15
+     - No wire loads on the schematics; code 7 where code 15 was meant in
+       the supply and quiet benches; the quiet run's impedance misquoted
+       here; the port input range misquoted in nq_portamp; R1 and R2 in a
+       width that the generator does not draw.
+     - low
+     - Wire loads on every block that is not drawn, the drawn core
+       extracted; code 15 in both benches; the quiet row above corrected;
+       the comment corrected; R1 and R2 2.85 um wide.
+     - the cells and benches; LVS of the drawn core in signoff/nq_core.toml
+
+5. Checked and found sound
 ==========================
 
 The review also recomputed the limiter gain, the 2 mV limiting margin, the
 stack headroom, the bridge sensitivities (2.2 kHz a degree, 1.27 kHz a
 percent of R3) and the decoder mapping, and found them close. The decoder
-mapping is covered by tests/test_decoder_netlist.py, the limiting margin by
-the limiter bench. A linear lower pair's offset is no longer a centre error
+mapping is exercised by every whole-macro run, whose trim search relies on
+it, and the decoder's self-checking bench is listed in ``signoff/pending``.
+The limiting margin is covered by the limiter bench. A linear lower pair's offset is no longer a centre error
 term, because both Gilbert ports are hard-limited.

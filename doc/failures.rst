@@ -96,6 +96,55 @@ the port couplings and the buffer in place, the trim search at typical
 chose code 19 and then code 13 (sweep bench, tt), so R3n was moved to 1068 Ohm, where it
 chooses code 15.
 
+1.11 Buffer offset against supply and temperature
+-------------------------------------------------
+
+audio_ref was a divider of vdd while the OTA's mirror node sits one PMOS
+gate-source voltage below vdd, so the drain voltages of the two OTA sides
+moved apart with supply and temperature, and the 926 kOhm bleed did not
+track the inverting arm's standing current. In operating points of the
+buffer bench's circuit at each process, the offset at balance moved by
+-3.9 mV from 27 C and 1.8 V to -20 C and 1.62 V at ss, and by +3.9 mV to
+70 C and 1.98 V at ff, about 3.4 kHz each against 1.5 kHz allocated. Shunt
+resistors at the OTA inputs, sized so that the inputs sit at audio_ref,
+removed the standing current but left the drain-voltage offset, 2 to 3 mV
+at the input. audio_ref now hangs a fixed IR drop below vdd (820 kOhm and a
+two-finger sink on vbn), like the Gilbert common mode, and one reference
+finger bleeds the standing current. The input pair is 4 um long and the
+mirror 2 um. The same operating points give -1.0 mV and +0.96 mV, and the
+buffer bench prints the offset at both supply ends.
+
+1.12 Gilbert tail at the slow corner
+------------------------------------
+
+With the lower pair biased at 0.45 vdd, the tail sat near 50 mV at ss,
+-20 C and 1.62 V. The bias divider now sets 0.55 vdd, and the centre runs
+with mismatch read 0.23 to 0.26 V of tail at balance at that corner (centre
+bench, slow).
+
+1.13 Third harmonic at the band edge
+------------------------------------
+
+Read at 10.625 MHz as well as 10.700 MHz, the top's third harmonic reached
+2.07% at the fast corner (sweep bench, fast), where the resistor and
+capacitor corners raise the ladder's poles. A fourth ladder section took it
+to 1.7% but cost 23% of the top amplitude, and at the fast corner the port
+amplifiers do not limit fully, so their margin would have fallen from 3.6
+to about 2.8 times 2nUT. A wider follower lowered the gate amplitude,
+because its gate loads the ladder. A 10 pF shunt at the top tunes out part
+of the resonator arm's inductance and keeps the amplitude, and the third
+harmonic falls to 1.23% (hand runs of the limiter, follower and extracted
+core at 10.625 MHz and the fast corner).
+
+1.14 Trim centring on the extracted core
+----------------------------------------
+
+With the new buffer and the extracted core, the trim chose code 13 at
+typical, and the fast corner's mismatch samples codes 2 to 8, two codes
+from the end of the span (first whole sign-off run of the drawn core). The
+units are 84 um long instead of 81.3 um, which raises R3 by 3.3%, about
+2.5 codes, to R3n = 1100 Ohm.
+
 2. Benches
 ==========
 
@@ -124,3 +173,51 @@ on how finely the switching edges are resolved. At code 19 and typical, a
 trim_code19 deck) at 10.700 MHz by 3.5 mV (3.4 kHz)
 against 0.5 ns, and 0.5 ns lies 0.8 mV from 0.25 ns. Every whole-macro
 bench uses 0.5 ns, so trim and measurement share the same small bias.
+
+2.4 Unsettled steps
+-------------------
+
+Each 4 us step of the old staircases was averaged over its last 1.5 us
+while the audio output still settled, so a straight discriminator read 0.8
+to 1% of linearity. A 75 kHz step at typical settles to 0.06 mV in 6 us
+(hand run of the whole macro, 18 us). The steps are now 8.5 us from
+power-on and 6 us after a frequency or code step, averaged over their last
+1 us, and make settling compares the sweep with one whose steps are three
+times as long. A 400 kHz buffer input pole was tried to shorten the steps,
+but its response overshot and still held 0.09 mV after 6 us, so the pole
+stays near 200 kHz.
+
+2.5 Quiet-input kick
+--------------------
+
+The first slow-corner quiet runs with mismatch read 1.5 to 11.6 mV (whole
+sign-off run of the drawn core). A 1 mV kick drives every stage into
+limiting, and the coupling capacitors then take about 9 us to recover, so
+the window caught the recovery rather than any oscillation. The kick is
+now 10 uV, in the chain's linear range, and the six samples read 0.005 to
+0.024 mV.
+
+3. Run time
+===========
+
+3.1 Extracted core
+------------------
+
+Simulated from the sign-off tool's own capacitance extraction (605 devices
+and 1652 capacitors, most under 0.1 fF), a 4 us whole-macro transient took
+35.6 s of CPU against 19 s for the schematic. Most of the increase came
+from the small coupling capacitors, which fill in the matrix: without them
+a 2 us run took 8.5 s instead of 14.7 s. The project's own extraction
+(layout/extract.tcl) merges parallel fingers and drops couplings under
+0.25 fF, which keeps 97% of the wiring capacitance, and the 4 us run takes
+16.3 s.
+
+3.2 Decoder in the whole-macro runs
+-----------------------------------
+
+The decoder's kit-cell netlist held half of the macro's MOSFETs and 40% of
+a whole-macro transient's CPU (2 us at typical: 8.6 s, and 5.6 s with its
+lines held by the pins). The code is static or steps once in a run, so the
+decoder now runs as its RTL in Icarus under ngspice's d_cosim, which took
+7.3 s, and its lines leave through 1 kOhm. The synthesised gates are left
+to the decoder's own bench and flow, which signoff/pending lists.

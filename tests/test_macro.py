@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from nq import macro
+from nq.macro import Step
 
 
 def phase_at(expression, time):
@@ -17,8 +18,8 @@ def phase_at(expression, time):
 
 def test_staircase_frequency_of_each_step():
     freqs = [10.625e6, 10.700e6, 10.775e6]
-    expression = macro.phase_expression(freqs)
     starts = macro.step_times(len(freqs))
+    expression = macro.phase_expression(freqs, starts)
     for freq, start in zip(freqs, starts):
         time = start + 2e-6
         rate = (phase_at(expression, time + 1e-9) - phase_at(expression, time - 1e-9)) / 2e-9
@@ -26,23 +27,51 @@ def test_staircase_frequency_of_each_step():
 
 
 def test_staircase_phase_is_continuous():
-    freqs = [10.700e6, 10.725e6]
-    expression = macro.phase_expression(freqs)
-    edge = macro.step_times(2)[1]
+    starts = macro.step_times(2)
+    expression = macro.phase_expression([10.700e6, 10.725e6], starts)
+    edge = starts[1]
     jump = phase_at(expression, edge + 1e-12) - phase_at(expression, edge - 1e-12)
     assert abs(jump) < 1e-3
 
 
+def test_step_times_first_longer_and_scaled():
+    assert macro.step_times(3) == pytest.approx([0, 8.5e-6, 14.5e-6, 20.5e-6])
+    assert macro.step_times(2, 3.0) == pytest.approx([0, 25.5e-6, 43.5e-6])
+
+
+def test_step_scale_from_environment(monkeypatch):
+    monkeypatch.setenv("NQ_STEP_SCALE", "3")
+    assert macro.step_scale() == 3.0
+    for bad in ("three", "0.5", "nan"):
+        monkeypatch.setenv("NQ_STEP_SCALE", bad)
+        with pytest.raises(ValueError):
+            macro.step_scale()
+
+
+def levels(lines, bit):
+    return next(line for line in lines if line.startswith(f"vcode{bit} "))
+
+
 def test_code_bits_in_order():
-    lines = macro.code_sources(0b00110, 1.8)
-    levels = [float(line.split()[3]) for line in lines if line.startswith("vcode")]
-    assert levels == [0.0, 1.8, 1.8, 0.0, 0.0]
+    lines = macro.code_sources([0b00110], [0.0, 8.5e-6], 1.8)
+    found = [float(levels(lines, bit).split()[3]) for bit in range(5)]
+    assert found == [0.0, 1.8, 1.8, 0.0, 0.0]
 
 
-@pytest.mark.parametrize("code", [-1, 32])
+def test_code_step_is_a_real_edge():
+    starts = macro.step_times(3)
+    lines = macro.code_sources([15, 15, 23], starts, 1.8)
+    # 15 = 01111 and 23 = 10111: bits 3 and 4 move at the third step
+    assert "pwl" not in levels(lines, 0)
+    edge = f"{starts[2]:.6g} 1.8 {starts[2] + macro.CODE_EDGE:.6g} 0"
+    assert edge in levels(lines, 3)
+    assert f"{starts[2]:.6g} 0 {starts[2] + macro.CODE_EDGE:.6g} 1.8" in levels(lines, 4)
+
+
+@pytest.mark.parametrize("code", [-1, 32, 3.0, True])
 def test_code_outside_span_fails(code):
     with pytest.raises(ValueError):
-        macro.code_sources(code, 1.8)
+        macro.code_sources([code], [0.0, 8.5e-6], 1.8)
 
 
 def test_corner_header_takes_trim_conditions():
@@ -58,12 +87,15 @@ def test_probe_reader_fails_on_missing_column(tmp_path):
     time = np.linspace(0, 4e-6, 2000)
     np.savetxt(path, np.column_stack([time, np.sin(time)] * 3))
     with pytest.raises(Exception):
-        macro.read_probes(path, 10.7e6, [0.0, math.inf], 0)
+        macro.read_probes(path, 10.7e6, math.inf)
 
 
-def test_probes_written_only_when_asked():
+def test_deck_measures_every_step_over_its_last_microsecond():
     conditions = macro.Conditions(vdd=1.8, temp=27.0)
-    asked, _ = macro.staircase_deck("* h", "c.spice", conditions, 15, [10.7e6, 10.725e6], 0.01, True)
-    plain, count = macro.staircase_deck("* h", "c.spice", conditions, 15, [10.7e6, 10.725e6], 0.01, False)
+    steps = [Step(10.7e6, 15), Step(10.725e6, 15)]
+    asked = macro.staircase_deck("* h", "c.spice", conditions, steps, 0.01, True)
+    plain = macro.staircase_deck("* h", "c.spice", conditions, steps, 0.01, False)
     assert "wrdata probes.txt" in asked and "wrdata" not in plain
-    assert count == 2 and "meas tran vout1 avg vout" in plain
+    assert "meas tran vout1 avg vout from=1.35e-05 to=1.45e-05" in plain
+    assert "meas tran vout0 avg vout from=7.5e-06 to=8.5e-06" in plain
+    assert "tran 5e-10 1.45e-05 0 5e-10" in plain

@@ -51,7 +51,7 @@ def check(result, plant, row):
     assert [code for code, _ in result.runs] == plant.calls
     assert result.runs[0][1] == plant.error(15)
     assert result.runs[1][1] == plant.error(23)
-    assert result.error_khz == result.runs[2][1] == plant.error(result.code)
+    assert result.residual == result.runs[2][1] == plant.error(result.code)
 
 
 # ------------------------------------------------------------------------------
@@ -87,7 +87,7 @@ def test_straight_plant(row):
 
     check(result, plant, row)
     if row["pinned"] == "" and float(row["target_code"]).is_integer():
-        assert result.error_khz == pytest.approx(0.0, abs=1e-9)
+        assert result.residual == pytest.approx(0.0, abs=1e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -110,7 +110,7 @@ def test_curved_plant(row):
     first, second = result.runs[0], result.runs[1]
     slope = (second[1] - first[1]) / (math.log(law(second[0])) - math.log(law(first[0])))
     predicted = first[1] + slope * (math.log(law(result.code)) - math.log(law(first[0])))
-    assert abs(result.error_khz - predicted) > 1.0
+    assert abs(result.residual - predicted) > 1.0
 
 
 # ------------------------------------------------------------------------------

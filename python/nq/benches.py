@@ -2,20 +2,18 @@
 # benches.py  sweep and centre benches of the whole macro
 # ==============================================================================
 
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from nq import macro, measure, trim
+from nq import drive, macro, measure, trim
+from nq.macro import Step
 
 TRIM_CONDITIONS = macro.Conditions(vdd=1.8, temp=27.0)
 SWEEP_HZ        = [10.625e6 + 25e3 * index for index in range(7)]
 SLOPE_STEP_HZ   = 25e3
-BOLTZMANN_Q     = 8.617333e-5
-SLOPE_FACTOR    = 1.4
 
 
 def environment():
@@ -31,75 +29,139 @@ def environment():
     return header, netlist, folder, corner
 
 
-def centre_run(header, netlist, folder, name, conditions, code, probe=False):
-    """Centre error in kHz from one run at 10.700 MHz and a step of 25 kHz above."""
-    run = macro.run_staircase(header, netlist, folder, name, conditions, code,
-                              [macro.CENTRE_HZ, macro.CENTRE_HZ + SLOPE_STEP_HZ], probe_step=0 if probe else None)
-    slope = (run.volts[1] - run.volts[0]) / (SLOPE_STEP_HZ / 1e3)
-    if probe:
-        return measure.centre_error_khz(run.volts[0], slope), slope, run.probes
-    return measure.centre_error_khz(run.volts[0], slope), slope
-
-
-def trim_search(header, netlist, folder):
-    def error_at(code):
-        return centre_run(header, netlist, folder, f"trim_code{code}", TRIM_CONDITIONS, code)[0]
-
-    return trim.search(error_at)
-
-
 def say(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def sweep():
-    header, netlist, folder, corner = environment()
-    found = trim_search(header, netlist, folder)
+# ------------------------------------------------------------------------------
+# Trim search
+# ------------------------------------------------------------------------------
 
-    # static sweep at the corner
-    middle = SWEEP_HZ.index(macro.CENTRE_HZ)
-    run = macro.run_staircase(header, netlist, folder, "sweep", corner, found.code, SWEEP_HZ, probe_step=middle)
-    freqs, volts = np.array(run.freq_hz), np.array(run.volts)
+class TrimRuns:
+    """Output voltages at 10.700 MHz that the search asks for, at 27 C and 1.8 V.
+
+    The first two codes share one run, the second as a code step. Where the
+    corner's conditions are the trim's own and corner_steps is given, the
+    confirmation run is the corner's first step, so that run serves both."""
+
+    def __init__(self, header, netlist, folder, corner, corner_steps=None):
+        self.header, self.netlist, self.folder = header, netlist, folder
+        self.corner_steps = corner_steps if corner == TRIM_CONDITIONS else None
+        self.known = {}
+        self.corner_run = None
+
+    def __call__(self, code):
+        if code in self.known:
+            return self.known[code]
+        if not self.known:
+            pair = [trim.NOMINAL, trim.SECOND]
+            run = macro.run_staircase(self.header, self.netlist, self.folder, "trim_first", TRIM_CONDITIONS,
+                                      [Step(macro.CENTRE_HZ, code) for code in pair])
+            self.known.update(zip(pair, run.volts))
+            if code in self.known:
+                return self.known[code]
+        if self.corner_steps is not None:
+            steps = self.corner_steps(code)
+            if steps[0] != Step(macro.CENTRE_HZ, code):
+                raise ValueError("a shared corner run must start with the confirmation step")
+            self.corner_run = macro.run_staircase(self.header, self.netlist, self.folder, "corner",
+                                                  TRIM_CONDITIONS, steps)
+            self.known[code] = self.corner_run.volts[0]
+        else:
+            run = macro.run_staircase(self.header, self.netlist, self.folder, "trim_confirm", TRIM_CONDITIONS,
+                                      [Step(macro.CENTRE_HZ, code)])
+            self.known[code] = run.volts[0]
+        return self.known[code]
+
+
+def trim_and_run(corner_steps, probe_steps=()):
+    """Trim search, then the corner's staircase at the code found."""
+    header, netlist, folder, corner = environment()
+    runs = TrimRuns(header, netlist, folder, corner, None if probe_steps else corner_steps)
+    found = trim.search(runs)
+    if runs.corner_run is not None:
+        return found, runs.corner_run, corner
+    run = macro.run_staircase(header, netlist, folder, "corner", corner, corner_steps(found.code),
+                              probe_steps=probe_steps)
+    return found, run, corner
+
+
+def say_trim(found):
+    say("trim_code", found.code)
+    say("trim_residual_mv", found.residual * 1e3)
+    say("trim_pinned", int(bool(found.pinned)))
+
+
+# ------------------------------------------------------------------------------
+# Sweep bench
+# ------------------------------------------------------------------------------
+
+def sweep_steps(code):
+    return [Step(freq, code) for freq in SWEEP_HZ]
+
+
+def drive_at(probes, freq_hz):
+    return drive.Drive(freq_hz=freq_hz,
+                       top=probes["top"][1], top_h2=probes["top"][2], top_h3=probes["top"][3],
+                       gate=probes["gate"][1], gate_h3=probes["gate"][3],
+                       port_in=probes["lo_in"][1],
+                       port_lo=probes["lo_q"]["peak"], port_rf=probes["rf_q"]["peak"])
+
+
+def sweep():
+    edges = (0, SWEEP_HZ.index(macro.CENTRE_HZ), len(SWEEP_HZ) - 1)
+    found, run, corner = trim_and_run(sweep_steps, probe_steps=edges)
+    freqs, volts = np.array([step.freq_hz for step in run.steps]), np.array(run.volts)
+
     for freq, value in zip(freqs, volts):
         say(f"out_{freq / 1e3:.0f}khz_mv", value * 1e3)
     say("monotonic", measure.monotonic(freqs, volts))
     say("linearity_pct", measure.linearity_pct(freqs, volts))
     say("slope_mv_per_khz", measure.slope_v_per_khz(freqs, volts) * 1e3)
-    say("trim_code", found.code)
-    say("trim_error_khz", found.error_khz)
-    say("trim_pinned", int(bool(found.pinned)))
+    say_trim(found)
     say("idd_ua", run.idd_ua)
+    say("gilbert_tail_v", run.tail_v[edges[1]])
 
-    drive_levels(run.probes, corner)
+    drives = [drive_at(run.probes[index], SWEEP_HZ[index]) for index in edges]
+    for item in drives:
+        khz = f"{item.freq_hz / 1e3:.0f}khz"
+        say(f"top_h3_{khz}_pct", 100 * item.top_h3 / item.top)
+        say(f"port_lo_{khz}_mv", item.port_lo * 1e3)
+        say(f"port_rf_{khz}_mv", item.port_rf * 1e3)
+    for name, value in drive.worst(drives, corner.temp).items():
+        say(name, value)
 
 
-def drive_levels(probes, corner):
-    """Bridge drive and port levels at 10.700 MHz."""
-    top, gate = probes["top"], probes["gate"]
-    say("top_mv", top[1] * 1e3)
-    say("top_h2_pct", 100 * top[2] / top[1])
-    say("top_h3_pct", 100 * top[3] / top[1])
-    say("gate_h3_pct", 100 * gate[3] / gate[1])
-    say("port_in_mv", probes["lo_in"][1] * 1e3)
-    say("port_lo_mv", probes["lo_q"]["peak"] * 1e3)
-    say("port_rf_mv", probes["rf_q"]["peak"] * 1e3)
-    thermal = 2 * SLOPE_FACTOR * BOLTZMANN_Q * (corner.temp + 273.15)
-    say("port_margin", min(probes["lo_q"]["peak"], probes["rf_q"]["peak"]) / thermal)
+# ------------------------------------------------------------------------------
+# Centre bench
+# ------------------------------------------------------------------------------
+
+def centre_steps(code):
+    """Trimmed code at 10.700 and 10.725 MHz, then the nominal code at 10.700 MHz."""
+    return [Step(macro.CENTRE_HZ, code), Step(macro.CENTRE_HZ + SLOPE_STEP_HZ, code),
+            Step(macro.CENTRE_HZ, trim.NOMINAL)]
+
+
+def centre_errors(volts):
+    """Centre errors after and before trim, in kHz, and the slope in V/kHz.
+
+    The nominal code is read at 10.700 MHz alone, with the trimmed code's
+    slope, because the untrimmed figure is reported only."""
+    trimmed, above, nominal = volts
+    slope = (above - trimmed) / (SLOPE_STEP_HZ / 1e3)
+    return (measure.centre_error_khz(trimmed, slope), measure.centre_error_khz(nominal, slope), slope)
 
 
 def centre():
-    header, netlist, folder, corner = environment()
-    found = trim_search(header, netlist, folder)
-    error, slope, probes = centre_run(header, netlist, folder, "corner_trimmed", corner, found.code, probe=True)
-    untrimmed, _ = centre_run(header, netlist, folder, "corner_nominal", corner, trim.NOMINAL)
+    found, run, corner = trim_and_run(centre_steps)
+    error, untrimmed, slope = centre_errors(run.volts)
     say("error_khz", abs(error))
     say("error_signed_khz", error)
     say("untrimmed_khz", abs(untrimmed))
     say("untrimmed_signed_khz", untrimmed)
-    say("trim_code", found.code)
-    say("trim_pinned", int(bool(found.pinned)))
     say("slope_mv_per_khz", slope * 1e3)
-    drive_levels(probes, corner)
+    say_trim(found)
+    say("gilbert_tail_v", run.tail_v[0])
 
 
 if __name__ == "__main__":

@@ -3,8 +3,9 @@
 # ==============================================================================
 
 import math
+import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -18,18 +19,31 @@ CENTRE_HZ   = 10.700e6
 BAND_HZ     = (10.625e6, 10.775e6)
 SOURCE_OHM  = 1000
 MAX_STEP    = 0.5e-9
-FIRST_STEP  = 7.0e-6
-NEXT_STEP   = 4.0e-6
-AVERAGE     = 1.5e-6
+CODE_EDGE   = 2e-9
+
+# ------------------------------------------------------------------------------
+# Step timing
+# ------------------------------------------------------------------------------
+
+# From power-on the resonator rings up and the bias lines settle, which takes
+# about 8 us to 0.03 mV. A 25 kHz or code step then settles to 0.02 mV in
+# 6 us, 0.01% of the 172 mV span; the output is averaged over the last 1 us.
+# NQ_STEP_SCALE stretches both for the settling check.
+FIRST_STEP  = 8.5e-6
+NEXT_STEP   = 6.0e-6
+AVERAGE     = 1.0e-6
+
 PROBE_NODES = {
     "top":   "xdut.top",
-    "tapa":  "xdut.tapa",
+    "lo_p":  "xdut.xcore.lo_p",
+    "lo_n":  "xdut.xcore.lo_n",
     "gate":  "xdut.xfol.gate",
-    "lo_qp": "xdut.lo_qp",
-    "lo_qn": "xdut.lo_qn",
-    "rf_qp": "xdut.rf_qp",
-    "rf_qn": "xdut.rf_qn",
+    "lo_qp": "xdut.xcore.lo_qp",
+    "lo_qn": "xdut.xcore.lo_qn",
+    "rf_qp": "xdut.xcore.rf_qp",
+    "rf_qn": "xdut.xcore.rf_qn",
 }
+TAIL_NODE = "xdut.xcore.gilbert_tail"
 
 
 @dataclass(frozen=True)
@@ -38,13 +52,40 @@ class Conditions:
     temp: float
 
 
+@dataclass(frozen=True)
+class Step:
+    freq_hz: float
+    code: int
+
+
 @dataclass
 class Staircase:
-    freq_hz: list
+    steps: list
     volts: list
     idd_ua: float
-    probes: dict
+    tail_v: list
+    probes: dict = field(default_factory=dict)
 
+
+def step_scale():
+    text = os.environ.get("NQ_STEP_SCALE", "1")
+    try:
+        scale = float(text)
+    except ValueError:
+        raise ValueError(f"NQ_STEP_SCALE must be a number, got {text!r}") from None
+    if not 1 <= scale <= 10:
+        raise ValueError(f"NQ_STEP_SCALE must lie between 1 and 10, got {scale}")
+    return scale
+
+
+def step_times(count, scale=1.0):
+    """Start of each step and the end of the last."""
+    return [0.0] + [scale * (FIRST_STEP + index * NEXT_STEP) for index in range(count)]
+
+
+# ------------------------------------------------------------------------------
+# Sources
+# ------------------------------------------------------------------------------
 
 def corner_header(header_text, conditions):
     """The corner's models with its own temperature and supply replaced."""
@@ -57,16 +98,12 @@ def corner_header(header_text, conditions):
     return "\n".join(lines)
 
 
-def step_times(count):
-    return [0.0] + [FIRST_STEP + index * NEXT_STEP for index in range(count - 1)]
-
-
-def phase_expression(freqs):
+def phase_expression(freqs, starts):
     """Phase of a frequency staircase, continuous at every step."""
-    starts = step_times(len(freqs))
     terms = []
-    for index, (freq, start) in enumerate(zip(freqs, starts)):
-        if index + 1 < len(starts):
+    for index, freq in enumerate(freqs):
+        start = starts[index]
+        if index + 1 < len(freqs):
             span = starts[index + 1] - start
             terms.append(f"{freq:.6g}*min(max(time-{start:.6g},0),{span:.6g})")
         else:
@@ -74,20 +111,40 @@ def phase_expression(freqs):
     return "6.283185307179586*(" + "+".join(terms) + ")"
 
 
-def code_sources(code, vdd):
-    if not 0 <= code <= 31:
-        raise ValueError(f"trim code {code} is outside 0 to 31")
+def check_code(code):
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 31:
+        raise ValueError(f"trim code {code!r} is not an integer from 0 to 31")
+
+
+def code_sources(codes, starts, vdd):
+    """Code pins through 1 kOhm, with real edges where the code steps."""
+    for code in codes:
+        check_code(code)
     lines = []
     for bit in range(5):
-        level = vdd if code >> bit & 1 else 0.0
-        lines.append(f"vcode{bit} cdrv{bit} 0 {level:g}")
+        levels = [vdd if code >> bit & 1 else 0.0 for code in codes]
+        if all(level == levels[0] for level in levels):
+            lines.append(f"vcode{bit} cdrv{bit} 0 {levels[0]:g}")
+        else:
+            points = [f"0 {levels[0]:g}"]
+            for index in range(1, len(levels)):
+                if levels[index] != levels[index - 1]:
+                    edge = starts[index]
+                    points.append(f"{edge:.6g} {levels[index - 1]:g}")
+                    points.append(f"{edge + CODE_EDGE:.6g} {levels[index]:g}")
+            lines.append(f"vcode{bit} cdrv{bit} 0 pwl({' '.join(points)})")
         lines.append(f"rcode{bit} cdrv{bit} code{bit} 1k")
     return lines
 
 
-def staircase_deck(header, netlist, conditions, code, freqs, amp, probes=False):
-    stop = step_times(len(freqs))[-1] + (FIRST_STEP if len(freqs) == 1 else NEXT_STEP)
-    ends = step_times(len(freqs))[1:] + [stop]
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def staircase_deck(header, netlist, conditions, steps, amp, probes=False, scale=1.0):
+    starts = step_times(len(steps), scale)
+    ends = starts[1:]
+    average = scale * AVERAGE
     lines = [
         "* neper-quad whole-macro staircase",
         corner_header(header, conditions),
@@ -97,51 +154,61 @@ def staircase_deck(header, netlist, conditions, code, freqs, amp, probes=False):
         "",
         "vsup   vdd  0  {vdd}",
         "iref   vdd  iref  1u",
-        f"bif    src  0  v = {amp:g}*sin({phase_expression(freqs)})",
+        f"bif    src  0  v = {amp:g}*sin({phase_expression([step.freq_hz for step in steps], starts)})",
         f"rsrc   src  if_in  {SOURCE_OHM}",
-        *code_sources(code, conditions.vdd),
+        *code_sources([step.code for step in steps], starts, conditions.vdd),
         "xdut   vdd 0 iref if_in res code0 code1 code2 code3 code4 audio audio_ref neper_quad",
         "xres   res 0 bvd_resonator",
         "cload  audio 0 10p",
         "rload  audio audio_ref 1meg",
         "cref   audio_ref 0 10p",
-        ".save v(audio) v(audio_ref) i(vsup) " + " ".join(f"v({node})" for node in PROBE_NODES.values()),
+        f".save v(audio) v(audio_ref) i(vsup) v({TAIL_NODE}) "
+        + " ".join(f"v({node})" for node in PROBE_NODES.values()),
         ".control",
-        f"tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}",
+        f"tran {MAX_STEP:g} {ends[-1]:.6g} 0 {MAX_STEP:g}",
         "let vout = v(audio) - v(audio_ref)",
         "let isup = -i(vsup)",
     ]
     for index, end in enumerate(ends):
-        lines.append(f"meas tran vout{index} avg vout from={end - AVERAGE:.6g} to={end:.6g}")
-    lines.append(f"meas tran idd avg isup from={ends[0] - AVERAGE:.6g} to={ends[0]:.6g}")
+        lines.append(f"meas tran vout{index} avg vout from={end - average:.6g} to={end:.6g}")
+        lines.append(f"meas tran tail{index} avg v({TAIL_NODE}) from={end - average:.6g} to={end:.6g}")
+    lines.append(f"meas tran idd avg isup from={ends[0] - average:.6g} to={ends[0]:.6g}")
     if probes:
         lines.append("wrdata probes.txt " + " ".join(f"v({node})" for node in PROBE_NODES.values()))
     lines += [".endc", ".end", ""]
-    return "\n".join(lines), len(ends)
+    return "\n".join(lines)
 
 
-def run_staircase(header, netlist, folder, name, conditions, code, freqs, amp=0.010, probe_step=None):
-    text, count = staircase_deck(header, netlist, conditions, code, freqs, amp, probe_step is not None)
-    names = [f"vout{index}" for index in range(count)] + ["idd"]
+def run_staircase(header, netlist, folder, name, conditions, steps, amp=0.010, probe_steps=()):
+    scale = step_scale()
+    text = staircase_deck(header, netlist, conditions, steps, amp, bool(probe_steps), scale)
+    count = len(steps)
+    names = [f"vout{index}" for index in range(count)] + [f"tail{index}" for index in range(count)] + ["idd"]
     values = spice.run_deck(text, folder, name, names)
     probes = {}
-    if probe_step is not None:
-        probes = read_probes(Path(folder) / "probes.txt", freqs[probe_step], step_times(len(freqs)) + [math.inf], probe_step)
-    return Staircase(list(freqs), [values[f"vout{index}"] for index in range(count)], values["idd"] * 1e6, probes)
+    starts = step_times(count, scale)
+    for index in probe_steps:
+        probes[index] = read_probes(Path(folder) / "probes.txt", steps[index].freq_hz, starts[index + 1])
+    return Staircase(list(steps), [values[f"vout{index}"] for index in range(count)], values["idd"] * 1e6,
+                     [values[f"tail{index}"] for index in range(count)], probes)
 
 
-def read_probes(path, freq_hz, starts, step):
-    """Harmonics of the probed nodes over the last 20 periods of one step."""
+# ------------------------------------------------------------------------------
+# Probes
+# ------------------------------------------------------------------------------
+
+def read_probes(path, freq_hz, end):
+    """Harmonics of the probed nodes over the last 20 periods before end."""
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 2 * len(PROBE_NODES):
         raise spice.SimulationError(f"{path} does not hold the {len(PROBE_NODES)} probed nodes")
     time = data[:, 0]
-    end = min(starts[step + 1], time[-1])
+    end = min(end, time[-1])
     keep = (time > end - 21 / freq_hz) & (time <= end)
     columns = {name: data[:, 2 * index + 1] for index, name in enumerate(PROBE_NODES)}
     columns["lo_q"] = columns["lo_qp"] - columns["lo_qn"]
     columns["rf_q"] = columns["rf_qp"] - columns["rf_qn"]
-    columns["lo_in"] = columns["top"] - columns["tapa"]
+    columns["lo_in"] = columns["lo_p"] - columns["lo_n"]
     found = {}
     for name in ("top", "gate", "lo_in", "lo_q", "rf_q"):
         found[name] = harmonics(time[keep], columns[name][keep], freq_hz, cycles=20)

@@ -10,6 +10,7 @@ BASE    = 1.242
 UNIT    = 77.0
 CODES   = range(0, 32)
 NOMINAL = 15
+SECOND  = 23
 
 
 class TrimError(ValueError):
@@ -19,7 +20,7 @@ class TrimError(ValueError):
 @dataclass(frozen=True)
 class TrimResult:
     code: int
-    error_khz: float
+    residual: float
     pinned: str
     runs: tuple
 
@@ -33,16 +34,16 @@ def r3_ratio(code):
 def _measure(measure, code, runs):
     error = measure(code)
     if error is None:
-        raise TrimError(f"no centre error returned at code {code}")
+        raise TrimError(f"no measurement returned at code {code}")
     if isinstance(error, bool) or not isinstance(error, numbers.Real):
-        raise TrimError(f"centre error at code {code} is not a number: {error!r}")
+        raise TrimError(f"measurement at code {code} is not a number: {error!r}")
     if not math.isfinite(error):
-        raise TrimError(f"centre error at code {code} is not finite: {error}")
+        raise TrimError(f"measurement at code {code} is not finite: {error}")
     runs.append((code, float(error)))
     return float(error)
 
 
-def search(measure, first=NOMINAL, second=23):
+def search(measure, first=NOMINAL, second=SECOND):
     if first == second:
         raise TrimError(f"the two first codes must differ, both are {first}")
     first_log, second_log = math.log(r3_ratio(first)), math.log(r3_ratio(second))
@@ -52,7 +53,7 @@ def search(measure, first=NOMINAL, second=23):
     first_error = _measure(measure, first, runs)
     second_error = _measure(measure, second, runs)
     if first_error == second_error:
-        raise TrimError(f"codes {first} and {second} give the same centre error, no slope")
+        raise TrimError(f"codes {first} and {second} give the same measurement, no slope")
     sensitivity = (second_error - first_error) / (second_log - first_log)
     zero_log = first_log - first_error / sensitivity
 
