@@ -180,6 +180,17 @@ one whole-macro waveform. The findings and their covers are listed below.
        extracted; code 15 in both benches; the quiet row above corrected;
        the comment corrected; R1 and R2 2.85 um wide.
      - the cells and benches; LVS of the drawn core in signoff/nq_core.toml
+   * - 16
+     - Checked and found sound: the follower sink's 0.46 V, the limiter
+       tails' 0.27 V and the OTA pair's 0.25 V at the slow corner, the port
+       amplifiers' skew drift, the trim's reach and switch resistance, one
+       mismatch draw for every run of a search, and the supply current.
+     - none
+     - No change was needed. The OTA was changed for finding 12 and keeps
+       0.24 V of tail at ss, -20 C and 1.62 V (operating point of the
+       buffer bench's circuit).
+     - rows limiting_2mv, buffer_phase_margin, centre_error and
+       supply_current; the crossing run of README.md, section 4
 
 5. Checked and found sound
 ==========================

@@ -143,7 +143,9 @@ With the new buffer and the extracted core, the trim chose code 13 at
 typical, and the fast corner's mismatch samples codes 2 to 8, two codes
 from the end of the span (first whole sign-off run of the drawn core). The
 units are 84 um long instead of 81.3 um, which raises R3 by 3.3%, about
-2.5 codes, to R3n = 1100 Ohm.
+2.5 codes, to R3n = 1100 Ohm. The next whole sign-off run chose code 15 at
+typical, and its mismatch samples chose codes 5 to 9 at the fast corner and
+20 to 26 at the slow one.
 
 2. Benches
 ==========

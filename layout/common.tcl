@@ -28,22 +28,22 @@ proc nq_draw::square {layer x y half} {
 # Vias with their landing pads
 # ------------------------------------------------------------------------------
 
-proc nq_draw::via1 {x y} {
-    square metal1 $x $y 0.17
-    square metal2 $x $y 0.17
-    square via1   $x $y 0.13
+proc nq_draw::via1 {x y {pad 0.17} {cut 0.13}} {
+    square metal1 $x $y $pad
+    square metal2 $x $y $pad
+    square via1   $x $y $cut
 }
 
-proc nq_draw::via2 {x y} {
-    square metal2 $x $y 0.26
-    square metal3 $x $y 0.26
-    square via2   $x $y 0.16
+proc nq_draw::via2 {x y {pad 0.26} {cut 0.16}} {
+    square metal2 $x $y $pad
+    square metal3 $x $y $pad
+    square via2   $x $y $cut
 }
 
-proc nq_draw::via3 {x y} {
-    square metal3 $x $y 0.3
-    square metal4 $x $y 0.3
-    square via3   $x $y 0.2
+proc nq_draw::via3 {x y {pad 0.3} {cut 0.2}} {
+    square metal3 $x $y $pad
+    square metal4 $x $y $pad
+    square via3   $x $y $cut
 }
 
 # ------------------------------------------------------------------------------

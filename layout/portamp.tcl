@@ -2,27 +2,15 @@
 # portamp.tcl  port amplifier layout
 # ==============================================================================
 
-namespace eval nq_portamp_layout {}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+namespace eval nq_portamp_layout {
+    namespace import ::nq_draw::unit ::nq_draw::rect ::nq_draw::square ::nq_draw::pin
+}
 
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
-
-# All coordinates below are in um; Magic works in 0.005 um internal units.
-proc nq_portamp_layout::box_um {x1 y1 x2 y2} {
-    box values [expr {round($x1 * 200)}] [expr {round($y1 * 200)}] \
-               [expr {round($x2 * 200)}] [expr {round($y2 * 200)}]
-}
-
-proc nq_portamp_layout::rect {layer x1 y1 x2 y2} {
-    box_um $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc nq_portamp_layout::square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
-                [expr {$x + $half}] [expr {$y + $half}]
-}
 
 # li to met1
 proc nq_portamp_layout::mcon {x y} {
@@ -31,40 +19,12 @@ proc nq_portamp_layout::mcon {x y} {
     square mcon $x $y 0.085
 }
 
-# met1 to met2
-proc nq_portamp_layout::via1 {x y} {
-    square metal1 $x $y 0.16
-    square metal2 $x $y 0.16
-    square via1   $x $y 0.13
-}
-
-# met2 to met3
-proc nq_portamp_layout::via2 {x y} {
-    square metal2 $x $y 0.185
-    square metal3 $x $y 0.185
-    square via2   $x $y 0.14
-}
-
-# met3 to met4
-proc nq_portamp_layout::via3 {x y} {
-    square metal3 $x $y 0.19
-    square metal4 $x $y 0.19
-    square via3   $x $y 0.16
-}
-
-# Horizontal wire of the given width centred on y
-proc nq_portamp_layout::hwire {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] \
-                [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
-# Vertical wire of the given width centred on x
-proc nq_portamp_layout::vwire {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] \
-                [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
+# vias and wires in this cell's own sizes
+proc nq_portamp_layout::via1 {x y} {nq_draw::via1 $x $y 0.16 0.13}
+proc nq_portamp_layout::via2 {x y} {nq_draw::via2 $x $y 0.185 0.14}
+proc nq_portamp_layout::via3 {x y} {nq_draw::via3 $x $y 0.19 0.16}
+proc nq_portamp_layout::hwire {layer x1 x2 y width} {nq_draw::hwire $layer $y $x1 $x2 $width}
+proc nq_portamp_layout::vwire {layer x y1 y2 width} {nq_draw::vwire $layer $x $y1 $y2 $width}
 
 # Generate a device away from everything already drawn.
 # The generator places a new instance at the box; Magic refuses to place a copy
@@ -127,13 +87,6 @@ proc nq_portamp_layout::tie {x y_rail y_ring} {
     rect locali [expr {$x - 0.17}] [expr {$y_rail - 0.15}] \
                 [expr {$x + 0.17}] $y_ring
     mcon $x $y_rail
-}
-
-proc nq_portamp_layout::pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box_um $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
 }
 
 # ------------------------------------------------------------------------------

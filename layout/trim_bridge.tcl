@@ -2,21 +2,16 @@
 # trim_bridge.tcl  bridge and trim array layout
 # ==============================================================================
 
-namespace eval nq_trim_layout {}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+namespace eval nq_trim_layout {
+    namespace import ::nq_draw::unit ::nq_draw::rect ::nq_draw::hwire ::nq_draw::vwire \
+        ::nq_draw::pin ::nq_draw::via2 ::nq_draw::via3
+}
 
 # ------------------------------------------------------------------------------
 # drawing helpers
 # ------------------------------------------------------------------------------
-
-# microns to internal units (0.005 um)
-proc nq_trim_layout::internal {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-proc nq_trim_layout::paint_rect {layer x1 y1 x2 y2} {
-    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
-    paint $layer
-}
 
 # centred square cut plus landing pads; shape h widens the pads in x, v in y
 proc nq_trim_layout::via1 {x y {shape square}} {
@@ -25,44 +20,15 @@ proc nq_trim_layout::via1 {x y {shape square}} {
         v       {set padx 0.13;  set pady 0.16}
         default {set padx 0.16;  set pady 0.16}
     }
-    paint_rect metal1 [expr {$x - $padx}] [expr {$y - $pady}] [expr {$x + $padx}] [expr {$y + $pady}]
-    paint_rect metal2 [expr {$x - $padx}] [expr {$y - $pady}] [expr {$x + $padx}] [expr {$y + $pady}]
-    paint_rect via1   [expr {$x - 0.13}]  [expr {$y - 0.13}]  [expr {$x + 0.13}]  [expr {$y + 0.13}]
-}
-
-proc nq_trim_layout::via2 {x y} {
-    paint_rect metal2 [expr {$x - 0.26}] [expr {$y - 0.26}] [expr {$x + 0.26}] [expr {$y + 0.26}]
-    paint_rect metal3 [expr {$x - 0.26}] [expr {$y - 0.26}] [expr {$x + 0.26}] [expr {$y + 0.26}]
-    paint_rect via2   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc nq_trim_layout::via3 {x y} {
-    paint_rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    paint_rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    paint_rect via3   [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-# horizontal and vertical wires of a given width
-proc nq_trim_layout::wire_h {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    paint_rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
-proc nq_trim_layout::wire_v {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    paint_rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-proc nq_trim_layout::pin {name layer x1 y1 x2 y2} {
-    paint_rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
+    rect metal1 [expr {$x - $padx}] [expr {$y - $pady}] [expr {$x + $padx}] [expr {$y + $pady}]
+    rect metal2 [expr {$x - $padx}] [expr {$y - $pady}] [expr {$x + $padx}] [expr {$y + $pady}]
+    rect via1   [expr {$x - 0.13}]  [expr {$y - 0.13}]  [expr {$x + 0.13}]  [expr {$y + 0.13}]
 }
 
 # Each device is generated at its own spot: the generator refuses to put a
 # second identical cell exactly on top of the first.
 proc nq_trim_layout::create_device {name parameters x y} {
-    box values [internal $x] [internal $y] [internal $x] [internal $y]
+    box values [unit $x] [unit $y] [unit $x] [unit $y]
     return [magic::gencell_create $name sky130 $parameters]
 }
 
@@ -72,7 +38,7 @@ proc nq_trim_layout::place_on_floor {instance x floor} {
     set bounds [box values]
     set half_width [expr {([lindex $bounds 2] - [lindex $bounds 0]) / 2}]
     set height     [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
-    move to [expr {[internal $x] - $half_width}] [internal $floor]
+    move to [expr {[unit $x] - $half_width}] [unit $floor]
     select clear
     return [expr {$floor + $height / 400.0}]
 }
@@ -83,7 +49,7 @@ proc nq_trim_layout::place_device {instance x y} {
     set bounds [box values]
     set half_width  [expr {([lindex $bounds 2] - [lindex $bounds 0]) / 2}]
     set half_height [expr {([lindex $bounds 3] - [lindex $bounds 1]) / 2}]
-    move to [expr {[internal $x] - $half_width}] [expr {[internal $y] - $half_height}]
+    move to [expr {[unit $x] - $half_width}] [expr {[unit $y] - $half_height}]
     select clear
 }
 
@@ -212,36 +178,36 @@ proc nq_trim_layout::trim_bridge {{cell nq_bridge_trim}} {
 
     # The ring sides carry vss on metal1, so the top strap leaves the ring on
     # metal2.
-    paint_rect metal1 [expr {$first_x - 0.125}] [expr {$strap_y - 0.65}] [expr {$last_x + 0.125}] [expr {$strap_y + 0.65}]
+    rect metal1 [expr {$first_x - 0.125}] [expr {$strap_y - 0.65}] [expr {$last_x + 0.125}] [expr {$strap_y + 0.65}]
     via1 $first_x $strap_y
     via1 $last_x  $strap_y
-    wire_h metal2 $strap_y $top_pin $first_x 0.3
-    wire_h metal2 $strap_y $last_x [expr {$spine_x + 0.15}] 0.3
+    hwire metal2 $strap_y $top_pin $first_x 0.3
+    hwire metal2 $strap_y $last_x [expr {$spine_x + 0.15}] 0.3
 
     # dummies to the ring
     foreach {low high} [list $pad_top_low $pad_top_high $pad_bot_low $pad_bot_high] {
-        paint_rect metal1 [expr {$ring_left + 0.2}] $low [expr {[lindex $strip_x 0] - 0.1}] $high
-        paint_rect metal1 [expr {[lindex $strip_x 94] + 0.1}] $low [expr {$ring_right - 0.2}] $high
+        rect metal1 [expr {$ring_left + 0.2}] $low [expr {[lindex $strip_x 0] - 0.1}] $high
+        rect metal1 [expr {[lindex $strip_x 94] + 0.1}] $low [expr {$ring_right - 0.2}] $high
     }
 
     # buses
     foreach net [array names bus_y] {
         set east [expr {$last_x + 0.3}]
         if {$net eq "tapb"} {set east [expr {$tapb_drop_x + 0.15}]}
-        wire_h metal2 $bus_y($net) [expr {$first_x - 0.3}] $east 0.4
+        hwire metal2 $bus_y($net) [expr {$first_x - 0.3}] $east 0.4
     }
 
     # drops to the buses
     for {set i 1} {$i <= 93} {incr i} {
         set x   [lindex $strip_x $i]
         set net [lindex $order $i]
-        wire_v metal1 $x [expr {$bus_y($net) - 0.16}] 17.5 0.26
+        vwire metal1 $x [expr {$bus_y($net) - 0.16}] 17.5 0.26
         via1 $x $bus_y($net) v
     }
 
     # ring ties to the vss strap
-    paint_rect metal1 $ring_left 0 [expr {$ring_left + 0.23}] 17.0
-    paint_rect metal1 [expr {$ring_right - 0.23}] 0 $ring_right 17.0
+    rect metal1 $ring_left 0 [expr {$ring_left + 0.23}] 17.0
+    rect metal1 [expr {$ring_right - 0.23}] 0 $ring_right 17.0
 
     # --------------------------------------------------------------------------
     # switches
@@ -297,13 +263,13 @@ proc nq_trim_layout::trim_bridge {{cell nq_bridge_trim}} {
         # bar joins them at the bottom and the top contact is left without metal.
         if {$fingers == 2} {
             set bar_y [expr {$centre_y - $finger_width / 2.0}]
-            paint_rect poly   [expr {$centre_x - 0.405}] [expr {$bar_y - 0.44}] [expr {$centre_x + 0.315}] [expr {$bar_y - 0.11}]
-            paint_rect viali  [expr {$gate_x - 0.085}] [expr {$gate_y - 0.085}] [expr {$gate_x + 0.085}] [expr {$gate_y + 0.085}]
+            rect poly   [expr {$centre_x - 0.405}] [expr {$bar_y - 0.44}] [expr {$centre_x + 0.315}] [expr {$bar_y - 0.11}]
+            rect viali  [expr {$gate_x - 0.085}] [expr {$gate_y - 0.085}] [expr {$gate_x + 0.085}] [expr {$gate_y + 0.085}]
         }
 
         # gate to its pin
         via1 $gate_x $gate_y h
-        wire_v metal2 $gate_x 0 $gate_y 0.3
+        vwire metal2 $gate_x 0 $gate_y 0.3
         pin $gate metal2 [expr {$gate_x - 0.15}] 0 [expr {$gate_x + 0.15}] 0.5
 
         # sources on the rail
@@ -314,17 +280,17 @@ proc nq_trim_layout::trim_bridge {{cell nq_bridge_trim}} {
 
         # drain to its bus
         set drain_top [expr {$ring_floor + 0.9 + $finger_width}]
-        wire_v metal1 $drain_x [expr {$drain_top - 0.3}] [expr {$bus_y($net) + 0.16}] 0.26
+        vwire metal1 $drain_x [expr {$drain_top - 0.3}] [expr {$bus_y($net) + 0.16}] 0.26
         via1 $drain_x $bus_y($net) v
     }
 
     # rail to the base bus, and the res pin
     set column [nearest_column $base_columns $strip_x [expr {8.0 + 6.0 * $slot}]]
     set res_x  [lindex $strip_x $column]
-    wire_h metal2 $rail_y $rail_west [expr {$res_x + 0.15}] 0.3
+    hwire metal2 $rail_y $rail_west [expr {$res_x + 0.15}] 0.3
     via1 $res_x $rail_y v
-    wire_v metal1 $res_x $rail_y $bus_y(tapb) 0.26
-    wire_v metal2 $res_x 0 $rail_y 0.3
+    vwire metal1 $res_x $rail_y $bus_y(tapb) 0.26
+    vwire metal2 $res_x 0 $rail_y 0.3
     pin res metal2 [expr {$res_x - 0.15}] 0 [expr {$res_x + 0.15}] 0.5
 
     # --------------------------------------------------------------------------
@@ -353,33 +319,33 @@ proc nq_trim_layout::trim_bridge {{cell nq_bridge_trim}} {
     # top into the first R1 strip
     set top_x [lindex $ratio_strip 2]
     via1 $top_x $top_run_y
-    wire_v metal1 $top_x [expr {$ratio_top_high - 0.5}] $top_run_y 0.5
+    vwire metal1 $top_x [expr {$ratio_top_high - 0.5}] $top_run_y 0.5
 
     # tapa across the R2 and second R1 top ends
     set bridge_y [expr {$ratio_top_low + 0.46}]
     via1 [lindex $ratio_strip 1] $bridge_y
     via1 [lindex $ratio_strip 3] $bridge_y
-    wire_h metal2 $bridge_y [lindex $ratio_strip 1] [lindex $ratio_strip 3] 0.3
-    wire_v metal2 [lindex $ratio_strip 3] $bridge_y $tapa_run_y 0.3
+    hwire metal2 $bridge_y [lindex $ratio_strip 1] [lindex $ratio_strip 3] 0.3
+    vwire metal2 [lindex $ratio_strip 3] $bridge_y $tapa_run_y 0.3
 
     # series joints at the bottom
-    paint_rect metal1 [expr {[lindex $ratio_strip 2] + $pad_half - 0.1}] [expr {$ratio_bot_low + 0.2}] \
+    rect metal1 [expr {[lindex $ratio_strip 2] + $pad_half - 0.1}] [expr {$ratio_bot_low + 0.2}] \
             [expr {[lindex $ratio_strip 3] - $pad_half + 0.1}] [expr {$ratio_bot_high - 0.2}]
     set joint_y [expr {$ratio_bot_low + 0.7}]
     via1 [lindex $ratio_strip 1] $joint_y
     via1 [lindex $ratio_strip 4] $joint_y
-    wire_h metal2 $joint_y [lindex $ratio_strip 1] [lindex $ratio_strip 4] 0.3
+    hwire metal2 $joint_y [lindex $ratio_strip 1] [lindex $ratio_strip 4] 0.3
 
     # second R2 end and dummies to vss
-    paint_rect metal1 [expr {[lindex $ratio_strip 4] + $pad_half - 0.1}] [expr {$ratio_top_low + 0.2}] \
+    rect metal1 [expr {[lindex $ratio_strip 4] + $pad_half - 0.1}] [expr {$ratio_top_low + 0.2}] \
             [expr {[lindex $ratio_strip 5] - $pad_half + 0.1}] [expr {$ratio_top_high - 0.2}]
     foreach {low high} [list $ratio_top_low $ratio_top_high $ratio_bot_low $ratio_bot_high] {
-        paint_rect metal1 [expr {$ratio_ring_left + 0.2}] [expr {$low + 0.2}] \
+        rect metal1 [expr {$ratio_ring_left + 0.2}] [expr {$low + 0.2}] \
                 [expr {[lindex $ratio_strip 0] - $pad_half + 0.1}] [expr {$high - 0.2}]
-        paint_rect metal1 [expr {[lindex $ratio_strip 5] + $pad_half - 0.1}] [expr {$low + 0.2}] \
+        rect metal1 [expr {[lindex $ratio_strip 5] + $pad_half - 0.1}] [expr {$low + 0.2}] \
                 [expr {$ratio_ring_right - 0.2}] [expr {$high - 0.2}]
     }
-    paint_rect metal1 $ratio_ring_left 0 [expr {$ratio_ring_left + 0.23}] [expr {$ratio_y - 12.0}]
+    rect metal1 $ratio_ring_left 0 [expr {$ratio_ring_left + 0.23}] [expr {$ratio_y - 12.0}]
 
     # --------------------------------------------------------------------------
     # port couplings
@@ -409,60 +375,60 @@ proc nq_trim_layout::trim_bridge {{cell nq_bridge_trim}} {
     # top plate tongues; the upper pair shares tapa
     set left_plate_edge  [expr {$cap_left_x + 11.535 - 0.3}]
     set right_plate_edge [expr {$cap_right_x - 11.535 + 0.3}]
-    paint_rect metal4 $left_plate_edge [expr {$cap_upper_y - 1.0}] $right_plate_edge [expr {$cap_upper_y + 1.0}]
-    paint_rect metal4 $left_plate_edge [expr {$cap_lower_y - 1.0}] [expr {$top_drop_x + 0.3}] [expr {$cap_lower_y + 1.0}]
-    paint_rect metal4 [expr {$tapb_drop_x - 0.3}] [expr {$cap_lower_y - 1.0}] $right_plate_edge [expr {$cap_lower_y + 1.0}]
+    rect metal4 $left_plate_edge [expr {$cap_upper_y - 1.0}] $right_plate_edge [expr {$cap_upper_y + 1.0}]
+    rect metal4 $left_plate_edge [expr {$cap_lower_y - 1.0}] [expr {$top_drop_x + 0.3}] [expr {$cap_lower_y + 1.0}]
+    rect metal4 [expr {$tapb_drop_x - 0.3}] [expr {$cap_lower_y - 1.0}] $right_plate_edge [expr {$cap_lower_y + 1.0}]
 
     # drops to metal2 in the gap
     foreach {x y} [list $top_drop_x $cap_lower_y $gap_x $cap_upper_y $tapb_drop_x $cap_lower_y] {
-        paint_rect metal3 [expr {$x - 0.3}] [expr {$y - 0.75}] [expr {$x + 0.3}] [expr {$y + 0.65}]
+        rect metal3 [expr {$x - 0.3}] [expr {$y - 0.75}] [expr {$x + 0.3}] [expr {$y + 0.65}]
         via3 $x [expr {$y + 0.3}]
         via2 $x [expr {$y - 0.45}]
     }
 
     # top: gap, spine and array strap
-    wire_v metal2 $top_drop_x [expr {$top_run_y - 0.15}] [expr {$cap_lower_y - 0.45}] 0.3
-    wire_h metal2 $top_run_y $spine_x [expr {$top_drop_x + 0.15}] 0.3
-    wire_v metal2 $spine_x [expr {$top_run_y - 0.15}] [expr {$strap_y + 0.15}] 0.3
+    vwire metal2 $top_drop_x [expr {$top_run_y - 0.15}] [expr {$cap_lower_y - 0.45}] 0.3
+    hwire metal2 $top_run_y $spine_x [expr {$top_drop_x + 0.15}] 0.3
+    vwire metal2 $spine_x [expr {$top_run_y - 0.15}] [expr {$strap_y + 0.15}] 0.3
 
     # tapa: gap to the ratio arm
-    wire_v metal2 $gap_x [expr {$tapa_run_y - 0.15}] [expr {$cap_upper_y - 0.45}] 0.3
-    wire_h metal2 $tapa_run_y [expr {[lindex $ratio_strip 3] - 0.15}] [expr {$gap_x + 0.15}] 0.3
+    vwire metal2 $gap_x [expr {$tapa_run_y - 0.15}] [expr {$cap_upper_y - 0.45}] 0.3
+    hwire metal2 $tapa_run_y [expr {[lindex $ratio_strip 3] - 0.15}] [expr {$gap_x + 0.15}] 0.3
 
     # tapb: gap to the base bus
-    wire_v metal2 $tapb_drop_x [expr {$bus_y(tapb) - 0.2}] [expr {$cap_lower_y - 0.45}] 0.3
+    vwire metal2 $tapb_drop_x [expr {$bus_y(tapb) - 0.2}] [expr {$cap_lower_y - 0.45}] 0.3
 
     # bottom plate tabs
     set lower_tab_y $cap_lower_y
-    paint_rect metal3 [expr {$lo_p_x - 0.26}] [expr {$lower_tab_y - 0.4}] [expr {$cap_left_x - 11.8}] [expr {$lower_tab_y + 0.4}]
+    rect metal3 [expr {$lo_p_x - 0.26}] [expr {$lower_tab_y - 0.4}] [expr {$cap_left_x - 11.8}] [expr {$lower_tab_y + 0.4}]
     via2 $lo_p_x $lower_tab_y
-    paint_rect metal3 [expr {$cap_right_x + 11.8}] [expr {$lower_tab_y - 0.4}] [expr {$rf_p_x + 0.26}] [expr {$lower_tab_y + 0.4}]
+    rect metal3 [expr {$cap_right_x + 11.8}] [expr {$lower_tab_y - 0.4}] [expr {$rf_p_x + 0.26}] [expr {$lower_tab_y + 0.4}]
     via2 $rf_p_x $lower_tab_y
 
     set upper_tab_y [expr {$cap_upper_y + 11.9}]
     set lo_n_tab_x  [expr {$gap_x - $tab_offset}]
     set rf_n_tab_x  [expr {$gap_x + $tab_offset}]
     foreach x [list $lo_n_tab_x $rf_n_tab_x] {
-        paint_rect metal3 [expr {$x - 0.26}] [expr {$cap_upper_y + 11.1}] [expr {$x + 0.26}] [expr {$upper_tab_y + 0.26}]
+        rect metal3 [expr {$x - 0.26}] [expr {$cap_upper_y + 11.1}] [expr {$x + 0.26}] [expr {$upper_tab_y + 0.26}]
         via2 $x $upper_tab_y
     }
 
     # port routes to the top edge
-    wire_v metal2 $lo_p_x $lower_tab_y [expr {$outer_run_y + 0.15}] 0.3
-    wire_h metal2 $outer_run_y [expr {$lo_p_pin - 0.2}] [expr {$lo_p_x + 0.15}] 0.3
-    wire_v metal2 $lo_p_pin $outer_run_y $height 0.4
+    vwire metal2 $lo_p_x $lower_tab_y [expr {$outer_run_y + 0.15}] 0.3
+    hwire metal2 $outer_run_y [expr {$lo_p_pin - 0.2}] [expr {$lo_p_x + 0.15}] 0.3
+    vwire metal2 $lo_p_pin $outer_run_y $height 0.4
 
-    wire_v metal2 $rf_p_x $lower_tab_y [expr {$outer_run_y + 0.15}] 0.3
-    wire_h metal2 $outer_run_y [expr {$rf_p_x - 0.15}] [expr {$rf_p_pin + 0.2}] 0.3
-    wire_v metal2 $rf_p_pin $outer_run_y $height 0.4
+    vwire metal2 $rf_p_x $lower_tab_y [expr {$outer_run_y + 0.15}] 0.3
+    hwire metal2 $outer_run_y [expr {$rf_p_x - 0.15}] [expr {$rf_p_pin + 0.2}] 0.3
+    vwire metal2 $rf_p_pin $outer_run_y $height 0.4
 
-    wire_v metal2 $lo_n_tab_x $upper_tab_y [expr {$inner_run_y + 0.15}] 0.3
-    wire_h metal2 $inner_run_y [expr {$lo_n_pin - 0.2}] [expr {$lo_n_tab_x + 0.15}] 0.3
-    wire_v metal2 $lo_n_pin $inner_run_y $height 0.4
+    vwire metal2 $lo_n_tab_x $upper_tab_y [expr {$inner_run_y + 0.15}] 0.3
+    hwire metal2 $inner_run_y [expr {$lo_n_pin - 0.2}] [expr {$lo_n_tab_x + 0.15}] 0.3
+    vwire metal2 $lo_n_pin $inner_run_y $height 0.4
 
-    wire_v metal2 $rf_n_tab_x $upper_tab_y [expr {$inner_run_y + 0.15}] 0.3
-    wire_h metal2 $inner_run_y [expr {$rf_n_pin - 0.2}] [expr {$rf_n_tab_x + 0.15}] 0.3
-    wire_v metal2 $rf_n_pin $inner_run_y $height 0.4
+    vwire metal2 $rf_n_tab_x $upper_tab_y [expr {$inner_run_y + 0.15}] 0.3
+    hwire metal2 $inner_run_y [expr {$rf_n_pin - 0.2}] [expr {$rf_n_tab_x + 0.15}] 0.3
+    vwire metal2 $rf_n_pin $inner_run_y $height 0.4
 
     foreach {name x} [list lo_p $lo_p_pin lo_n $lo_n_pin rf_n $rf_n_pin rf_p $rf_p_pin] {
         pin $name metal2 [expr {$x - 0.2}] [expr {$height - 0.5}] [expr {$x + 0.2}] $height
@@ -472,13 +438,13 @@ proc nq_trim_layout::trim_bridge {{cell nq_bridge_trim}} {
     # supplies and edge pins
     # --------------------------------------------------------------------------
 
-    wire_v metal2 $top_pin 0 [expr {$strap_y + 0.15}] 0.3
+    vwire metal2 $top_pin 0 [expr {$strap_y + 0.15}] 0.3
     pin top metal2 [expr {$top_pin - 0.15}] 0 [expr {$top_pin + 0.15}] 0.5
     pin vss metal1 0 0 $width 0.9
 
     # outline for the assembly
-    box values 0 0 [internal $width] [internal $height]
-    property FIXED_BBOX "0 0 [internal $width] [internal $height]"
+    box values 0 0 [unit $width] [unit $height]
+    property FIXED_BBOX "0 0 [unit $width] [unit $height]"
     select clear
 
     snap  $saved_snap

@@ -17,12 +17,16 @@ class MeasurementError(ValueError):
 # Sweep input
 # ------------------------------------------------------------------------------
 
+def read_text(path, what):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read {what} ({error.strerror})") from None
+
+
 def read_sweep(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read sweep ({error.strerror})") from None
+    text = read_text(path, "sweep")
 
     rows = [row for row in csv.reader(text.splitlines()) if row and not row[0].startswith("#")]
     if not rows or [cell.strip() for cell in rows[0]] != ["freq_hz", "volts"]:

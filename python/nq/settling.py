@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from nq.measure import MeasurementError
+from nq.measure import MeasurementError, read_text
 
 LIMIT_PCT = 0.1
 OUTPUT    = re.compile(r"^\s*out_(\d+)khz_mv\s*=\s*(\S+)\s*$")
@@ -16,10 +16,7 @@ OUTPUT    = re.compile(r"^\s*out_(\d+)khz_mv\s*=\s*(\S+)\s*$")
 def read_outputs(path):
     """The sweep bench's outputs by frequency in kHz, in mV."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read bench output ({error.strerror})") from None
+    text = read_text(path, "bench output")
     outputs = {}
     for line in text.splitlines():
         found = OUTPUT.match(line)

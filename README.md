@@ -13,85 +13,95 @@ form one arm, and the trimmed R3 with an off-chip ceramic resonator forms
 the other. Where the resonator's reactance equals R3, tap B minus tap A
 lies at 90 degrees to the top minus tap A. Two identical port amplifiers
 re-limit those two differences, a Gilbert cell compares their phase, and an
-OTA buffer low-pass filters the product into audio.
+OTA buffer low-pass filters the product into audio. The bridge, the trim
+array, both port amplifiers and the Gilbert cell form one drawn cell,
+nq_core, which every whole-macro bench simulates from its extracted
+netlist.
 
 ```
  if_in -C-[ limiter, 5 NMOS pairs ]- lim_p -[ RC ladder ]-[ follower 60 uA ]-Cd-+- top -R1- tapA -R2- vss
                                                                                   +-[ R3 trim ]- res -resonator- board
    top - tapA  -Cc-[ port amplifier ]-> quad gates      -+
    res - tapA  -Cc-[ port amplifier ]-> lower pair      -+-[ Gilbert cell ]-[ RC, OTA buffer ]- audio, audio_ref
- code[4:0] -[ trim decoder, kit cells ]- 7 thermometer + 2 binary lines -> R3 trim
+ code[4:0] -[ trim decoder ]- 7 thermometer + 2 binary lines -> R3 trim
  iref 1 uA -[ bias, two RC-filtered gate lines ]- limiter tails | all other blocks
 ```
 
 ## 1. Results
 
 The table below is `spec/table.md` of the whole sign-off run
-`signoff run signoff/neper_quad.toml` on commit 21cf667, copied as the tool
-wrote it. Every figure comes from the schematic (kind models, no layout
-yet), at the corners tt (1.80 V, 27 C), slow (ss, 1.62 V, -20 C, passives
-high) and fast (ff, 1.98 V, 70 C, passives low), with six fixed-seed
-mismatch samples a corner for the centre rows. The run ended in SIGNOFF
-OPEN. Rows that are not measured yet stand in `signoff/pending`, which CI
-prints.
+`signoff run signoff/neper_quad.toml` made by .ci/run on a fresh clone of
+commit @COMMIT@, copied as the tool wrote it. The drawn core is simulated
+from its extraction with capacitance only, and the other blocks from their
+schematics with estimated wire loads. The tool's status column says "on
+the schematic" for every row of this configuration, while the cells that
+each of its runs simulates begin with "nq_core, extracted by the
+project".
+The corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, -20 C, passives high)
+and fast (ff, 1.98 V, 70 C, passives low), with six fixed-seed mismatch
+samples a corner for the centre rows and at the slow corner for the
+quiet-input row. The run ended in SIGNOFF OPEN. Rows that are not
+measured yet stand in `signoff/pending`, which CI prints.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Supply current at 1.8 V, 27 C, typical | at most 270 | 210.33 | uA | tt | 210.33 | 210.33 | met on the schematic |
-| Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -0.64192 | dB | fast | -0.64192 | -0.06678 | met on the schematic |
-| Audio buffer phase margin | at least 55 | 105.26 | deg | slow | 105.26 | 112.5 | met on the schematic |
-| Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span | at most 3 | 2.6115 | % | slow | 1.5278 | 2.6115 | met on the schematic |
-| Centre error after one trim at 27 C and 1.8 V, with mismatch | at most 15 | 5.659 | kHz | fast sample 3 | 0.0086491 | 5.659 | met on the schematic |
-| Centre error before trim, at the nominal code 15, reported only | no limit | 4.7806 | kHz | tt sample 1 | 0.64005 | 20.344 | measured on the schematic (stretch) |
-| Recovered-audio THD at 31 mV input, 75 kHz deviation, 1 kHz | at most 3 |  | % |  |  |  | not measured |
-| AM rejection at 10 mV input with 30% AM | at least 30 |  | dB |  |  |  | not measured |
-| Model against transistors on discriminator slope | at most 10 |  | % |  |  |  | not measured |
-| Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| S/N at 10 mV input and 22.5 kHz deviation, noise estimated from .noise | at least 50 |  | dB |  |  |  | not measured (stretch) |
-| Limiter output for 1 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -2.4064 | dB | fast | -2.4064 | -0.15738 | met on the schematic (stretch) |
-| Self-checking bench of the trim decoder against its model | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs of the trim decoder in the Icarus reset test | at most 0 |  |  |  |  |  | not measured |
-| Routing and DRC violations of the decoder after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst slack of the decoder at the slow corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst slack of the decoder at the fast corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Port amplifier output, peak differential, as a multiple of 2nUT | at least 3 | 3.7706 |  | fast | 3.7706 | 7.3316 | met on the schematic |
-| Third harmonic at the bridge top, share of the fundamental | at most 2 | 1.8419 | % | fast | 1.3795 | 1.8419 | met on the schematic |
-| Limiter output, peak, with the input terminated and kicked, through a real supply | at most 1 | 0.034036 | mV | tt | 0.034036 | 0.034036 | met on the schematic |
+@TABLE@
 
-The last three rows are the project's own: the port amplifiers' output as
-a multiple of 2nUT at the corner's temperature, the third harmonic at the
-bridge top, and the quiet-input run through a real supply (section 5 of this page).
-The linearity and centre rows are held on the schematic until the core is
-drawn and extracted.
+The last four rows are the project's own: the port amplifiers' output as a
+multiple of 2nUT at the corner's temperature and the third harmonic at the
+bridge top, each the worst of 10.625, 10.700 and 10.775 MHz, and the
+quiet-input run through a real supply at typical and, with mismatch, at the
+slow corner (section 5).
+
+The drawn core has its own configuration, `signoff/nq_core.toml`, of kind
+analog. In the same CI run it ended in @CORE_VERDICT@ with zero DRC errors
+in the kit's KLayout deck and in Magic's full rules, an LVS match, an area
+of @AREA@ um2, and its own row: R3 of the drawn core at codes 0 and 31
+against the trim law, relative to code 15, at most 0.6% (worst @LAW@% at
+@LAW_AT@).
 
 ## 2. Sign-off
 
 The project needs the `signoff` command of its machine, which runs every
 bench at the corners of `signoff/neper_quad.limits.toml` and judges each
-figure. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`.
+figure, and checks the drawn core's DRC, LVS and extraction. Its last line
+is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`.
+
+Two planted faults, each a patch applied to a copy of the project, must be
+caught. The table lists them.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/limiter_load_decimal.patch | the limiter's gain-stage loads typed 3.92 um long instead of 39.2 um | row limiting_2mv, limiter bench |
+| tests/faults/core_channel_squeezed.patch | the routing channel under the Gilbert cell squeezed from 8 um to 2 um | LVS of the drawn core |
 
 ## 3. Commands
 
 Both commands set up what they need first: the Python packages of
-`requirements.txt` in a venv under `build/`, and the decoder's gate
-netlist, synthesised from the RTL. The main job runs the whole macro at
-typical, the trim search at 27 C and 1.8 V and then the static sweep of
-the IF over 10.625 to 10.775 MHz, and prints the sweep.
+`requirements.txt` in a venv under `build/`, the decoder's RTL compiled by
+Icarus, and the drawn core with its extraction. The main job runs the whole
+macro at typical, the trim search at 27 C and 1.8 V and then the static
+sweep of the IF over 10.625 to 10.775 MHz, and prints the sweep.
 
     make main
 
-The tests are the known-answer tests of the trim search, the sweep
-measurements, the harmonic estimate, the deck builder, the ngspice runner
-and the decoder netlist.
+The tests are the known-answer tests of the trim search, the sweep, drive
+and settling measurements, the harmonic estimate, the deck builder and the
+ngspice runner.
 
     make test
 
 `.ci/run` runs `make test`, then `signoff run` on each configuration in
 `signoff/`, and prints `signoff/pending`. numpy, scipy, pytest and
-matplotlib come from PyPI, and ngspice, Yosys and the kit from the machine.
+matplotlib come from PyPI, and ngspice, Icarus, Magic, netgen, KLayout and
+the kit from the machine. Other targets are listed below.
+
+| Target | Does |
+|---|---|
+| make layout | draws the core (layout/nq_core.tcl) and extracts it (layout/extract.tcl) under build/layout |
+| make signoff | both sign-off configurations |
+| make settling | the sweep bench at every corner as in CI and with steps three times as long, and their comparison |
+| make crossings | each block's shortest bench at the crossings of the specification's ranges (signoff/macro/crossings.toml) |
+| make picture | writes doc/nq_core.png from the drawn core (layout/render.py) |
 
 ## 4. Measurements
 
@@ -99,31 +109,85 @@ The figures below were measured once, and are not timed tests.
 
 | Quantity | Value | Run |
 |---|---|---|
-| CPU time of one whole-macro transient at tt (11 us, 0.5 ns maximum step) | 60 s | `/usr/bin/time ngspice -b trim_code15.sp` in the sweep bench's tt folder of the run above, machine otherwise idle |
-| Wall time of the spec check, 8 cores | 955 s | the run above |
-| Wall time of .ci/run, 8 cores | 1083 s | `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone of commit d730b4d; its spec check took 1014 s and ended in SIGNOFF OPEN with the figures of the table in section 1 |
+| CPU time of .ci/run, user plus sys | @CPU@ s | `/usr/bin/time bash .ci/run` with CI=true and an empty HOME on a fresh clone of commit @COMMIT@, 8 cores; its wall time was @WALL@ s |
+| CPU time of one whole-macro transient at tt (4 us, 0.5 ns maximum step) | 14.6 s | `/usr/bin/time ngspice -b run.sp` in the supply bench's tt folder, machine otherwise idle, before this commit's last changes to the follower and trim |
 
-The CPU time is twice the 30 s for 8 us that was planned, because the
-discriminator output needs the 0.5 ns step (doc/failures.rst, section 2.3).
+The settling run, `make settling`, compared the sweep bench's outputs with
+those of a sweep whose steps are three times as long. At each corner the
+largest difference, as a share of the span, is given below, against the
+0.1% that is allowed.
+
+@SETTLING@
+
+The crossing run, `make crossings`, ran the limiter, buffer, quiet, sweep
+and centre benches without mismatch at four corners: slow_high (ss, -20 C,
+1.98 V, passives high), fast_low (ff, 70 C, 1.62 V, passives low),
+slow_passives_low (ss, -20 C, 1.62 V, passives low) and fast_passives_high
+(ff, 70 C, 1.98 V, passives high). Its table is copied below.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -0.87266 | dB | fast_low | -0.87266 | -0.05845 | met on the schematic |
+| Audio buffer phase margin | at least 55 | 92.852 | deg | slow_high | 92.852 | 96.255 | met on the schematic |
+| Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output | at least 1 | 1 |  | slow_high | 1 | 1 | met on the schematic |
+| Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span | at most 3 | 1.7013 | % | fast_low | 0.96142 | 1.7013 | met on the schematic |
+| Centre error after one trim at 27 C and 1.8 V, nominal devices | at most 15 | 3.944 | kHz | slow_passives_low | 2.0254 | 3.944 | met on the schematic |
+| Port amplifier output, peak differential, as a multiple of 2nUT | at least 3 | 3.3208 |  | fast_low | 3.3208 | 6.8563 | met on the schematic |
+| Third harmonic at the bridge top, share of the fundamental | at most 2 | 1.4802 | % | slow_passives_low | 0.57897 | 1.4802 | met on the schematic |
+| Limiter output, peak, with the input terminated and kicked, through a real supply | at most 1 | 0.014502 | mV | slow_high | 0.00039504 | 0.014502 | met on the schematic |
+
+Every row was met and the run ended in SIGNOFF PASS for that configuration.
+The trim chose code 2 at slow_passives_low and code 28 at
+fast_passives_high, three codes from the ends of the span, where the
+typical corner chose code 15. The tightest figure is the port amplifiers'
+3.32 times 2nUT at fast_low.
 
 ## 5. Supply and ground impedance
 
 The macro allows at most 5 Ohm and 2 nH in each of vdd and vss between its
 pins and the board's decoupling, with the IF source and the resonator
 returned to the board ground. The quiet bench holds this case at typical
-(0.034 mV of residual limiter output in the run above). Hand runs of the
-same bench at tt with 1 nH gave 0.016 mV at 10 Ohm and 0.23 mV at 30 Ohm.
+and, with mismatch, at the slow corner. Its input is terminated in 1 kOhm
+and kicked by a 10 uV step, and the limiter output is read 5.5 us later.
+Hand runs of the same bench at tt with 1 nH gave 0.0098 mV at 10 Ohm and
+31 mV at 30 Ohm, far over the row's 1 mV.
 
-## 6. Layout of the repository
+## 6. Drawn core
+
+The picture shows nq_core, 160 um by 298 um. The trim array, R1 and R2 and
+the four bridge couplings lie at the bottom, the two port amplifiers above
+them as mirror images about the core's centre line, and the Gilbert cell on
+top. doc/nq_core.png is written by `make picture` from layout/render.py.
+
+![nq_core](doc/nq_core.png)
+
+The matched groups are placed as follows.
+
+| Group | Arrangement |
+|---|---|
+| trim units and R_base | one row of 93 strips, 84 um by 0.35 um, symmetric about the single b0 unit, every group split evenly between the halves, a dummy at each end |
+| R1 and R2 | two series segments each, placed A B B A, with end dummies |
+| bridge couplings | one 2 x 2 array of 22 um MIM capacitors |
+| port amplifiers | one cell placed twice, the second mirrored, with mirror-image routes from the bridge taps and to the Gilbert ports |
+| Gilbert quad and lower pair | quad fingers A B C D D C B A, lower pair A B B A |
+
+The benches simulate the project's own extraction (layout/extract.tcl):
+capacitance only, parallel fingers merged into one device each, and
+coupling capacitors under 0.25 fF dropped. It holds 97% of the wiring
+capacitance that Magic finds, and the sign-off tool checks it against the
+layout (doc/failures.rst, section 3.1).
+
+## 7. Layout of the repository
 
 The sources are placed as follows.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, and the top level neper_quad |
-| rtl/ | the trim decoder in SystemVerilog and its Yosys script |
+| cells/ | one SPICE subcircuit a block, the drawn core nq_core and the top level neper_quad |
+| rtl/ | the trim decoder in SystemVerilog and its wrapper for the mixed-signal runs |
+| layout/ | the Magic scripts of the drawn core and its extraction, and the picture script |
 | benches/ | ngspice decks and the resonator's bench model |
-| python/nq/ | trim search, sweep measurements, whole-macro decks, decoder netlist generator |
-| tests/ | known-answer tests, with their inputs in tests/cases/ |
-| doc/ | design review table and design failures |
-| signoff/ | configuration, the copy of the locked limits, and the pending list |
+| python/nq/ | trim search, sweep, drive and settling measurements, whole-macro decks |
+| tests/ | known-answer tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | design review table, design failures and the core's picture |
+| signoff/ | configurations, the copy of the locked limits, the shared cells and benches, the crossings, and the pending list |
