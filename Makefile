@@ -83,13 +83,19 @@ signoff: venv decoder layout
 # Runs outside CI
 # ------------------------------------------------------------------------------
 
-# The sweep bench at every corner, as in CI and with steps three times as
-# long; the outputs must agree within 0.1% of span.
+# The sweep bench at every corner as in CI, then again at the code that it
+# chose with steps three times as long; the outputs must agree within 0.1% of
+# span. The second run keeps the code, so that a trim landing one code away
+# is not read as a settling error.
 settling: venv decoder layout
 	rm -rf build/settling
-	$(WITH_VENV) signoff sim $(CONFIG) sweep --out build/settling/usual > build/settling.usual.log 2>&1 & \
-	NQ_STEP_SCALE=3 $(WITH_VENV) signoff sim $(CONFIG) sweep --out build/settling/long > build/settling.long.log 2>&1 & \
-	wait
+	mkdir -p build/settling
+	$(WITH_VENV) signoff sim $(CONFIG) sweep --out build/settling/usual > build/settling/usual.log 2>&1
+	for corner in $(CORNERS); do \
+	  code=$$(sed -n 's/^trim_code = //p' build/settling/usual/spec/sweep/$$corner/command.log); \
+	  NQ_STEP_SCALE=3 NQ_TRIM_CODE=$$code $(WITH_VENV) signoff sim $(CONFIG) sweep --corner $$corner \
+	    --out build/settling/long/$$corner > build/settling/long.$$corner.log 2>&1 & \
+	done; wait
 	PYTHONPATH=python $(VENV)/bin/python -m nq.settling build/settling/usual build/settling/long
 
 # Each block's shortest bench at the crossings of the specification's ranges.

@@ -53,9 +53,11 @@ xrout      out        audio      vss   sky130_fd_pr__res_high_po   w=0.35  l=5
 * resistor type and bias line and no longer moves with supply. The output
 * then sits a fixed drop below vdd, as the mirror node does, and the drain
 * voltages of the two OTA sides stay apart by a constant. A divider of vdd
-* let the offset move 11 mV/V with supply.
-xrreftop   vdd        audio_ref  vss   sky130_fd_pr__res_high_po   w=0.35  l=820
-xmrefsink  audio_ref  vbn        vss   vss  sky130_fd_pr__nfet_01v8  w=4   l=2    nf=2   ad=1.16   as=1.16   pd=9.16   ps=9.16
+* let the offset move 11 mV/V with supply. Twelve fingers keep the node at
+* 80 kOhm, so that it settles in under 1 us with its pin load; at 820 kOhm
+* every frequency step left a tail of 8 us.
+xrreftop   vdd        audio_ref  vss   sky130_fd_pr__res_high_po   w=0.35  l=80
+xmrefsink  audio_ref  vbn        vss   vss  sky130_fd_pr__nfet_01v8  w=24  l=2    nf=12  ad=6.96   as=6.96   pd=52.96  ps=52.96
 xcref      audio_ref  vss              sky130_fd_pr__cap_mim_m3_1  w=50    l=50
 
 * output bleed

@@ -132,7 +132,7 @@ one whole-macro waveform. The findings and their covers are listed below.
        settled, so a straight discriminator read 0.8 to 1% of linearity and
        the centre runs' slope read 9 to 13% low.
      - high
-     - Steps of 8.5 us from power-on and 6 us after a frequency or code
+     - Steps of 10 us from power-on and 7 us after a frequency or code
        step, averaged over their last 1 us.
      - make settling, which compares the sweep with one of steps three
        times as long (README.md, section 4); row linearity

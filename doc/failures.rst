@@ -108,11 +108,14 @@ buffer bench's circuit at each process, the offset at balance moved by
 70 C and 1.98 V at ff, about 3.4 kHz each against 1.5 kHz allocated. Shunt
 resistors at the OTA inputs, sized so that the inputs sit at audio_ref,
 removed the standing current but left the drain-voltage offset, 2 to 3 mV
-at the input. audio_ref now hangs a fixed IR drop below vdd (820 kOhm and a
-two-finger sink on vbn), like the Gilbert common mode, and one reference
+at the input. audio_ref now hangs a fixed IR drop below vdd (80 kOhm and a
+twelve-finger sink on vbn), like the Gilbert common mode, and one reference
 finger bleeds the standing current. The input pair is 4 um long and the
-mirror 2 um. The same operating points give -1.0 mV and +0.96 mV, and the
-buffer bench prints the offset at both supply ends.
+mirror 2 um. The same operating points give -1.0 mV and +1.0 mV, and the
+buffer bench prints the offset at both supply ends. The first version of
+this reference used 820 kOhm and two fingers, which gave the same offsets,
+but with its 15 pF of bypass and pin load it settled in about 8 us, and
+each frequency step of the sweep left a tail of up to 1 mV (section 2.4).
 
 1.12 Gilbert tail at the slow corner
 ------------------------------------
@@ -181,13 +184,18 @@ bench uses 0.5 ns, so trim and measurement share the same small bias.
 
 Each 4 us step of the old staircases was averaged over its last 1.5 us
 while the audio output still settled, so a straight discriminator read 0.8
-to 1% of linearity. A 75 kHz step at typical settles to 0.06 mV in 6 us
-(hand run of the whole macro, 18 us). The steps are now 8.5 us from
-power-on and 6 us after a frequency or code step, averaged over their last
-1 us, and make settling compares the sweep with one whose steps are three
-times as long. A 400 kHz buffer input pole was tried to shorten the steps,
-but its response overshot and still held 0.09 mV after 6 us, so the pole
-stays near 200 kHz.
+to 1% of linearity. A 400 kHz buffer input pole was tried to shorten the
+steps, but its response overshot and still held 0.09 mV after 6 us, so the
+pole stays near 200 kHz. The first settling run, with steps of 8.5 us from
+power-on and 6 us after a step, differed from one of steps three times as
+long by 0.29% of span at typical and 0.56% at the slow corner, against
+0.1%, because the 820 kOhm reference of the buffer settled in about 8 us
+(section 1.11), and at the fast corner by 1.49%, because the trim landed
+one code away. With the 80 kOhm reference, a hand run of the whole macro
+at typical settled to 0.03 mV in 9 to 10 us from power-on, and to 0.06 mV
+in 7 us after a code step or a 25 kHz step. The steps are now 10 us and
+7 us, averaged over their last 1 us, and make settling runs the long sweep
+at the code that the usual sweep chose.
 
 2.5 Quiet-input kick
 --------------------
@@ -197,7 +205,8 @@ sign-off run of the drawn core). A 1 mV kick drives every stage into
 limiting, and the coupling capacitors then take about 9 us to recover, so
 the window caught the recovery rather than any oscillation. The kick is
 now 10 uV, in the chain's linear range, and the six samples read 0.005 to
-0.024 mV.
+0.024 mV from 5.5 to 7.5 us after it (signoff sim of the quiet bench at
+the slow corner). The bench now reads 3.5 to 5.5 us after the kick.
 
 3. Run time
 ===========

@@ -94,3 +94,24 @@ def test_sweep_never_shares_the_confirmation(monkeypatch):
     runs = benches.TrimRuns("", "cells.spice", ".", benches.TRIM_CONDITIONS, None)
     trim.search(runs)
     assert [call[0] for call in fake.calls] == ["trim_first", "trim_confirm"]
+
+
+# ------------------------------------------------------------------------------
+# Fixed code for the settling check
+# ------------------------------------------------------------------------------
+
+def test_no_fixed_code_by_default(monkeypatch):
+    monkeypatch.delenv("NQ_TRIM_CODE", raising=False)
+    assert benches.fixed_code() is None
+
+
+def test_fixed_code_is_read(monkeypatch):
+    monkeypatch.setenv("NQ_TRIM_CODE", "7")
+    assert benches.fixed_code() == 7
+
+
+@pytest.mark.parametrize("text", ["seven", "7.5", "32", "-1", ""])
+def test_garbled_fixed_code_fails(monkeypatch, text):
+    monkeypatch.setenv("NQ_TRIM_CODE", text)
+    with pytest.raises(ValueError):
+        benches.fixed_code()

@@ -35,8 +35,8 @@ def test_staircase_phase_is_continuous():
 
 
 def test_step_times_first_longer_and_scaled():
-    assert macro.step_times(3) == pytest.approx([0, 8.5e-6, 14.5e-6, 20.5e-6])
-    assert macro.step_times(2, 3.0) == pytest.approx([0, 25.5e-6, 43.5e-6])
+    assert macro.step_times(3) == pytest.approx([0, 10e-6, 17e-6, 24e-6])
+    assert macro.step_times(2, 3.0) == pytest.approx([0, 30e-6, 51e-6])
 
 
 def test_step_scale_from_environment(monkeypatch):
@@ -53,7 +53,7 @@ def levels(lines, bit):
 
 
 def test_code_bits_in_order():
-    lines = macro.code_sources([0b00110], [0.0, 8.5e-6], 1.8)
+    lines = macro.code_sources([0b00110], [0.0, 10e-6], 1.8)
     found = [float(levels(lines, bit).split()[3]) for bit in range(5)]
     assert found == [0.0, 1.8, 1.8, 0.0, 0.0]
 
@@ -71,7 +71,7 @@ def test_code_step_is_a_real_edge():
 @pytest.mark.parametrize("code", [-1, 32, 3.0, True])
 def test_code_outside_span_fails(code):
     with pytest.raises(ValueError):
-        macro.code_sources([code], [0.0, 8.5e-6], 1.8)
+        macro.code_sources([code], [0.0, 10e-6], 1.8)
 
 
 def test_corner_header_takes_trim_conditions():
@@ -96,6 +96,6 @@ def test_deck_measures_every_step_over_its_last_microsecond():
     asked = macro.staircase_deck("* h", "c.spice", conditions, steps, 0.01, True)
     plain = macro.staircase_deck("* h", "c.spice", conditions, steps, 0.01, False)
     assert "wrdata probes.txt" in asked and "wrdata" not in plain
-    assert "meas tran vout1 avg vout from=1.35e-05 to=1.45e-05" in plain
-    assert "meas tran vout0 avg vout from=7.5e-06 to=8.5e-06" in plain
-    assert "tran 5e-10 1.45e-05 0 5e-10" in plain
+    assert "meas tran vout1 avg vout from=1.6e-05 to=1.7e-05" in plain
+    assert "meas tran vout0 avg vout from=9e-06 to=1e-05" in plain
+    assert "tran 5e-10 1.7e-05 0 5e-10" in plain

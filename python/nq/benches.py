@@ -56,7 +56,7 @@ class TrimRuns:
         if not self.known:
             pair = [trim.NOMINAL, trim.SECOND]
             run = macro.run_staircase(self.header, self.netlist, self.folder, "trim_first", TRIM_CONDITIONS,
-                                      [Step(macro.CENTRE_HZ, code) for code in pair])
+                                      [Step(macro.CENTRE_HZ, first) for first in pair])
             self.known.update(zip(pair, run.volts))
             if code in self.known:
                 return self.known[code]
@@ -108,9 +108,28 @@ def drive_at(probes, freq_hz):
                        port_lo=probes["lo_q"]["peak"], port_rf=probes["rf_q"]["peak"])
 
 
+def fixed_code():
+    """A code given in NQ_TRIM_CODE, which the settling check uses in place of the search."""
+    text = os.environ.get("NQ_TRIM_CODE")
+    if text is None:
+        return None
+    try:
+        code = int(text)
+    except ValueError:
+        raise ValueError(f"NQ_TRIM_CODE must be a whole number, got {text!r}") from None
+    macro.check_code(code)
+    return code
+
+
 def sweep():
     edges = (0, SWEEP_HZ.index(macro.CENTRE_HZ), len(SWEEP_HZ) - 1)
-    found, run, corner = trim_and_run(sweep_steps, probe_steps=edges)
+    code = fixed_code()
+    if code is None:
+        found, run, corner = trim_and_run(sweep_steps, probe_steps=edges)
+    else:
+        header, netlist, folder, corner = environment()
+        run = macro.run_staircase(header, netlist, folder, "corner", corner, sweep_steps(code), probe_steps=edges)
+        found = None
     freqs, volts = np.array([step.freq_hz for step in run.steps]), np.array(run.volts)
 
     for freq, value in zip(freqs, volts):
@@ -118,7 +137,11 @@ def sweep():
     say("monotonic", measure.monotonic(freqs, volts))
     say("linearity_pct", measure.linearity_pct(freqs, volts))
     say("slope_mv_per_khz", measure.slope_v_per_khz(freqs, volts) * 1e3)
-    say_trim(found)
+    if found is None:
+        say("trim_code", code)
+        say("trim_fixed", 1)
+    else:
+        say_trim(found)
     say("idd_ua", run.idd_ua)
     say("gilbert_tail_v", run.tail_v[edges[1]])
 

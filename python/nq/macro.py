@@ -25,12 +25,13 @@ CODE_EDGE   = 2e-9
 # Step timing
 # ------------------------------------------------------------------------------
 
-# From power-on the resonator rings up and the bias lines settle, which takes
-# about 8 us to 0.03 mV. A 25 kHz or code step then settles to 0.02 mV in
-# 6 us, 0.01% of the 172 mV span; the output is averaged over the last 1 us.
-# NQ_STEP_SCALE stretches both for the settling check.
-FIRST_STEP  = 8.5e-6
-NEXT_STEP   = 6.0e-6
+# From power-on the resonator rings up and the chain's coupling capacitors
+# settle, which takes 9 to 10 us to 0.03 mV at typical. A 25 kHz or code
+# step then settles to 0.06 mV in 7 us, 0.03% of the 172 mV span; the output
+# is averaged over the last 1 us. NQ_STEP_SCALE stretches both for the
+# settling check.
+FIRST_STEP  = 10.0e-6
+NEXT_STEP   = 7.0e-6
 AVERAGE     = 1.0e-6
 
 PROBE_NODES = {

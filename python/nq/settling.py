@@ -46,15 +46,16 @@ def agreement_pct(usual, settled):
 
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: settling.py USUAL_DIR LONG_DIR (signoff sim output folders)")
-    usual_dir, long_dir = (Path(folder) / "spec" / "sweep" for folder in argv)
-    corners = sorted(folder.name for folder in long_dir.iterdir() if folder.is_dir()) if long_dir.is_dir() else []
+        raise SystemExit("usage: settling.py USUAL_DIR LONG_DIR (signoff sim output folders, LONG_DIR one a corner)")
+    usual_dir, long_dir = (Path(folder) for folder in argv)
+    runs = usual_dir / "spec" / "sweep"
+    corners = sorted(folder.name for folder in runs.iterdir() if folder.is_dir()) if runs.is_dir() else []
     if not corners:
-        raise SystemExit(f"no corner runs under {long_dir}")
+        raise SystemExit(f"no corner runs under {runs}")
     failed = False
     for corner in corners:
-        usual = read_outputs(usual_dir / corner / "command.log")
-        settled = read_outputs(long_dir / corner / "command.log")
+        usual = read_outputs(runs / corner / "command.log")
+        settled = read_outputs(long_dir / corner / "spec" / "sweep" / corner / "command.log")
         share = agreement_pct(usual, settled)
         verdict = "agrees" if share <= LIMIT_PCT else "differs"
         print(f"{corner}: largest difference {share:.4f}% of span ({verdict}, limit {LIMIT_PCT}%)")

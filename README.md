@@ -127,19 +127,19 @@ slow_passives_low (ss, -20 C, 1.62 V, passives low) and fast_passives_high
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -0.87266 | dB | fast_low | -0.87266 | -0.05845 | met on the schematic |
-| Audio buffer phase margin | at least 55 | 92.852 | deg | slow_high | 92.852 | 96.255 | met on the schematic |
+| Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -0.87266 | dB | fast_low | -0.87266 | -0.058459 | met on the schematic |
+| Audio buffer phase margin | at least 55 | 92.78 | deg | slow_high | 92.78 | 96.101 | met on the schematic |
 | Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output | at least 1 | 1 |  | slow_high | 1 | 1 | met on the schematic |
-| Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span | at most 3 | 1.7013 | % | fast_low | 0.96142 | 1.7013 | met on the schematic |
-| Centre error after one trim at 27 C and 1.8 V, nominal devices | at most 15 | 3.944 | kHz | slow_passives_low | 2.0254 | 3.944 | met on the schematic |
-| Port amplifier output, peak differential, as a multiple of 2nUT | at least 3 | 3.3208 |  | fast_low | 3.3208 | 6.8563 | met on the schematic |
-| Third harmonic at the bridge top, share of the fundamental | at most 2 | 1.4802 | % | slow_passives_low | 0.57897 | 1.4802 | met on the schematic |
-| Limiter output, peak, with the input terminated and kicked, through a real supply | at most 1 | 0.014502 | mV | slow_high | 0.00039504 | 0.014502 | met on the schematic |
+| Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span | at most 3 | 1.8025 | % | fast_low | 0.87998 | 1.8025 | met on the schematic |
+| Centre error after one trim at 27 C and 1.8 V, nominal devices | at most 15 | 4.4777 | kHz | slow_passives_low | 2.354 | 4.4777 | met on the schematic |
+| Port amplifier output, peak differential, as a multiple of 2nUT | at least 3 | 3.3189 |  | fast_low | 3.3189 | 6.8453 | met on the schematic |
+| Third harmonic at the bridge top, share of the fundamental | at most 2 | 1.4807 | % | slow_passives_low | 0.57548 | 1.4807 | met on the schematic |
+| Limiter output, peak, with the input terminated and kicked, through a real supply | at most 1 | 0.18531 | mV | slow_high | 0.0029302 | 0.18531 | met on the schematic |
 
 Every row was met and the run ended in SIGNOFF PASS for that configuration.
-The trim chose code 2 at slow_passives_low and code 28 at
+The trim chose code 3 at slow_passives_low and code 28 at
 fast_passives_high, three codes from the ends of the span, where the
-typical corner chose code 15. The tightest figure is the port amplifiers'
+typical corner chose code 16. The tightest figure is the port amplifiers'
 3.32 times 2nUT at fast_low.
 
 ## 5. Supply and ground impedance
@@ -148,9 +148,10 @@ The macro allows at most 5 Ohm and 2 nH in each of vdd and vss between its
 pins and the board's decoupling, with the IF source and the resonator
 returned to the board ground. The quiet bench holds this case at typical
 and, with mismatch, at the slow corner. Its input is terminated in 1 kOhm
-and kicked by a 10 uV step, and the limiter output is read 5.5 us later.
-Hand runs of the same bench at tt with 1 nH gave 0.0098 mV at 10 Ohm and
-31 mV at 30 Ohm, far over the row's 1 mV.
+and kicked by a 10 uV step at 0.5 us, and the limiter output is read from
+4 to 6 us. Hand runs of the bench at tt with 1 nH, in a version that read
+the output from 6 to 8 us, gave 0.0098 mV at 10 Ohm and 31 mV at 30 Ohm,
+far over the row's 1 mV.
 
 ## 6. Drawn core
 
