@@ -16,7 +16,8 @@ class FakeRuns:
         self.volts_of = volts_of
         self.calls = []
 
-    def __call__(self, header, netlist, folder, name, conditions, steps, amp=0.010, probe_steps=()):
+    def __call__(self, header, netlist, folder, name, conditions, steps, amp=0.010, probe_steps=(),
+                 next_step=macro.NEXT_STEP):
         self.calls.append((name, conditions, list(steps)))
         volts = [self.volts_of(step) for step in steps]
         return macro.Staircase(list(steps), volts, 210.0, [0.3] * len(steps), {})

@@ -37,6 +37,7 @@ def test_staircase_phase_is_continuous():
 def test_step_times_first_longer_and_scaled():
     assert macro.step_times(3) == pytest.approx([0, 10e-6, 17e-6, 24e-6])
     assert macro.step_times(2, 3.0) == pytest.approx([0, 30e-6, 51e-6])
+    assert macro.step_times(3, 1.0, macro.SWEEP_STEP) == pytest.approx([0, 10e-6, 19e-6, 28e-6])
 
 
 def test_step_scale_from_environment(monkeypatch):

@@ -74,15 +74,19 @@ class TrimRuns:
         return self.known[code]
 
 
-def trim_and_run(corner_steps, probe_steps=()):
-    """Trim search, then the corner's staircase at the code found."""
+def trim_and_run(corner_steps, probe_steps=(), next_step=macro.NEXT_STEP):
+    """Trim search, then the corner's staircase at the code found.
+
+    Only a corner run of the usual steps and no probes can serve as the
+    confirmation run."""
     header, netlist, folder, corner = environment()
-    runs = TrimRuns(header, netlist, folder, corner, None if probe_steps else corner_steps)
+    shared = not probe_steps and next_step == macro.NEXT_STEP
+    runs = TrimRuns(header, netlist, folder, corner, corner_steps if shared else None)
     found = trim.search(runs)
     if runs.corner_run is not None:
         return found, runs.corner_run, corner
     run = macro.run_staircase(header, netlist, folder, "corner", corner, corner_steps(found.code),
-                              probe_steps=probe_steps)
+                              probe_steps=probe_steps, next_step=next_step)
     return found, run, corner
 
 
@@ -125,10 +129,11 @@ def sweep():
     edges = (0, SWEEP_HZ.index(macro.CENTRE_HZ), len(SWEEP_HZ) - 1)
     code = fixed_code()
     if code is None:
-        found, run, corner = trim_and_run(sweep_steps, probe_steps=edges)
+        found, run, corner = trim_and_run(sweep_steps, probe_steps=edges, next_step=macro.SWEEP_STEP)
     else:
         header, netlist, folder, corner = environment()
-        run = macro.run_staircase(header, netlist, folder, "corner", corner, sweep_steps(code), probe_steps=edges)
+        run = macro.run_staircase(header, netlist, folder, "corner", corner, sweep_steps(code), probe_steps=edges,
+                                  next_step=macro.SWEEP_STEP)
         found = None
     freqs, volts = np.array([step.freq_hz for step in run.steps]), np.array(run.volts)
 

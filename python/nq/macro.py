@@ -26,12 +26,15 @@ CODE_EDGE   = 2e-9
 # ------------------------------------------------------------------------------
 
 # From power-on the resonator rings up and the chain's coupling capacitors
-# settle, which takes 9 to 10 us to 0.03 mV at typical. A 25 kHz or code
-# step then settles to 0.06 mV in 7 us, 0.03% of the 172 mV span; the output
-# is averaged over the last 1 us. NQ_STEP_SCALE stretches both for the
-# settling check.
+# settle, which takes 9 to 10 us to 0.03 mV at typical. A code step or a
+# 25 kHz step near the centre then settles to 0.06 mV in 7 us, 0.03% of the
+# 172 mV span. Near 10.775 MHz, closer to the resonator's parallel
+# resonance, a step takes 9 us at the slow corner, so the sweep's steps are
+# longer. The output is averaged over the last 1 us of each step, and
+# NQ_STEP_SCALE stretches every step for the settling check.
 FIRST_STEP  = 10.0e-6
 NEXT_STEP   = 7.0e-6
+SWEEP_STEP  = 9.0e-6
 AVERAGE     = 1.0e-6
 
 PROBE_NODES = {
@@ -79,9 +82,9 @@ def step_scale():
     return scale
 
 
-def step_times(count, scale=1.0):
+def step_times(count, scale=1.0, next_step=NEXT_STEP):
     """Start of each step and the end of the last."""
-    return [0.0] + [scale * (FIRST_STEP + index * NEXT_STEP) for index in range(count)]
+    return [0.0] + [scale * (FIRST_STEP + index * next_step) for index in range(count)]
 
 
 # ------------------------------------------------------------------------------
@@ -142,8 +145,8 @@ def code_sources(codes, starts, vdd):
 # Deck
 # ------------------------------------------------------------------------------
 
-def staircase_deck(header, netlist, conditions, steps, amp, probes=False, scale=1.0):
-    starts = step_times(len(steps), scale)
+def staircase_deck(header, netlist, conditions, steps, amp, probes=False, scale=1.0, next_step=NEXT_STEP):
+    starts = step_times(len(steps), scale, next_step)
     ends = starts[1:]
     average = scale * AVERAGE
     lines = [
@@ -180,14 +183,15 @@ def staircase_deck(header, netlist, conditions, steps, amp, probes=False, scale=
     return "\n".join(lines)
 
 
-def run_staircase(header, netlist, folder, name, conditions, steps, amp=0.010, probe_steps=()):
+def run_staircase(header, netlist, folder, name, conditions, steps, amp=0.010, probe_steps=(),
+                  next_step=NEXT_STEP):
     scale = step_scale()
-    text = staircase_deck(header, netlist, conditions, steps, amp, bool(probe_steps), scale)
+    text = staircase_deck(header, netlist, conditions, steps, amp, bool(probe_steps), scale, next_step)
     count = len(steps)
     names = [f"vout{index}" for index in range(count)] + [f"tail{index}" for index in range(count)] + ["idd"]
     values = spice.run_deck(text, folder, name, names)
     probes = {}
-    starts = step_times(count, scale)
+    starts = step_times(count, scale, next_step)
     for index in probe_steps:
         probes[index] = read_probes(Path(folder) / "probes.txt", steps[index].freq_hz, starts[index + 1])
     return Staircase(list(steps), [values[f"vout{index}"] for index in range(count)], values["idd"] * 1e6,
