@@ -132,8 +132,9 @@ one whole-macro waveform. The findings and their covers are listed below.
        settled, so a straight discriminator read 0.8 to 1% of linearity and
        the centre runs' slope read 9 to 13% low.
      - high
-     - Steps of 10 us from power-on and 7 us after a frequency or code
-       step, averaged over their last 1 us.
+     - Steps of 10 us from power-on, 9 us after a step of the static sweep
+       and 7 us after a code step or the centre runs' 25 kHz step, averaged
+       over their last 1 us.
      - make settling, which compares the sweep with one of steps three
        times as long (README.md, section 4); row linearity
    * - 11

@@ -193,9 +193,15 @@ long by 0.29% of span at typical and 0.56% at the slow corner, against
 (section 1.11), and at the fast corner by 1.49%, because the trim landed
 one code away. With the 80 kOhm reference, a hand run of the whole macro
 at typical settled to 0.03 mV in 9 to 10 us from power-on, and to 0.06 mV
-in 7 us after a code step or a 25 kHz step. The steps are now 10 us and
-7 us, averaged over their last 1 us, and make settling runs the long sweep
-at the code that the usual sweep chose.
+in 7 us after a code step or a 25 kHz step. With steps of 10 us and 7 us,
+the settling run agreed within 0.099% at typical and 0.082% at the fast
+corner, but differed by 0.22% at the slow corner, where the last steps,
+closest to the resonator's parallel resonance, settle more slowly: 0.42 mV
+was still missing after 7 us at 10.775 MHz and 0.035 mV after 9 us (the
+slow corner's long sweep with its output written out). The sweep's steps
+are now 9 us, the centre runs' and trim runs' steps 7 us, the first step
+10 us, each averaged over its last 1 us, and make settling runs the long
+sweep at the code that the usual sweep chose.
 
 2.5 Quiet-input kick
 --------------------
