@@ -37,32 +37,32 @@ rgiln   gil_n  vdd  1meg
 * one run for each input level
 alterparam amp=100m
 reset
-tran 0.5n 5u 0 0.5n
+tran 0.5n 4u 0 0.5n
 let out = v(lim_p) - v(lim_n)
 let inphase = out * cos(2 * pi * 10.7e6 * time)
 let quadrature = out * sin(2 * pi * 10.7e6 * time)
-meas tran large_i integ inphase from=3.13084e-6 to=5e-6
-meas tran large_q integ quadrature from=3.13084e-6 to=5e-6
+meas tran large_i integ inphase from=2.13084e-6 to=4e-6
+meas tran large_q integ quadrature from=2.13084e-6 to=4e-6
 let large = 2 / 1.86916e-6 * sqrt(large_i^2 + large_q^2)
 
 alterparam amp=2m
 reset
-tran 0.5n 5u 0 0.5n
+tran 0.5n 4u 0 0.5n
 let out = v(lim_p) - v(lim_n)
 let inphase = out * cos(2 * pi * 10.7e6 * time)
 let quadrature = out * sin(2 * pi * 10.7e6 * time)
-meas tran small_i integ inphase from=3.13084e-6 to=5e-6
-meas tran small_q integ quadrature from=3.13084e-6 to=5e-6
+meas tran small_i integ inphase from=2.13084e-6 to=4e-6
+meas tran small_q integ quadrature from=2.13084e-6 to=4e-6
 let small = 2 / 1.86916e-6 * sqrt(small_i^2 + small_q^2)
 
 alterparam amp=1m
 reset
-tran 0.5n 5u 0 0.5n
+tran 0.5n 4u 0 0.5n
 let out = v(lim_p) - v(lim_n)
 let inphase = out * cos(2 * pi * 10.7e6 * time)
 let quadrature = out * sin(2 * pi * 10.7e6 * time)
-meas tran least_i integ inphase from=3.13084e-6 to=5e-6
-meas tran least_q integ quadrature from=3.13084e-6 to=5e-6
+meas tran least_i integ inphase from=2.13084e-6 to=4e-6
+meas tran least_q integ quadrature from=2.13084e-6 to=4e-6
 let least = 2 / 1.86916e-6 * sqrt(least_i^2 + least_q^2)
 
 * levels against the 100 mV one

@@ -41,10 +41,10 @@ cref    audio_ref 0 10p
 .save v(xdut.lim_p) v(xdut.lim_n)
 
 .control
-tran 0.5n 6u 0 0.5n
+tran 0.5n 5u 0 0.5n
 let out = v(xdut.lim_p) - v(xdut.lim_n)
-meas tran out_max max out from=4u to=6u
-meas tran out_min min out from=4u to=6u
+meas tran out_max max out from=3u to=5u
+meas tran out_min min out from=3u to=5u
 let quiet_mv = 500 * (out_max - out_min)
 print quiet_mv
 .endc

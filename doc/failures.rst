@@ -212,7 +212,7 @@ limiting, and the coupling capacitors then take about 9 us to recover, so
 the window caught the recovery rather than any oscillation. The kick is
 now 10 uV, in the chain's linear range, and the six samples read 0.005 to
 0.024 mV from 5.5 to 7.5 us after it (signoff sim of the quiet bench at
-the slow corner). The bench now reads 3.5 to 5.5 us after the kick.
+the slow corner). The bench now reads 2.5 to 4.5 us after the kick.
 
 3. Run time
 ===========

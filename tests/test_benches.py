@@ -17,7 +17,7 @@ class FakeRuns:
         self.calls = []
 
     def __call__(self, header, netlist, folder, name, conditions, steps, amp=0.010, probe_steps=(),
-                 next_step=macro.NEXT_STEP):
+                 freq_step=macro.FREQ_STEP):
         self.calls.append((name, conditions, list(steps)))
         volts = [self.volts_of(step) for step in steps]
         return macro.Staircase(list(steps), volts, 210.0, [0.3] * len(steps), {})
@@ -116,3 +116,12 @@ def test_garbled_fixed_code_fails(monkeypatch, text):
     monkeypatch.setenv("NQ_TRIM_CODE", text)
     with pytest.raises(ValueError):
         benches.fixed_code()
+
+
+def test_unconfirmed_trim_leaves_out_only_the_confirmation(monkeypatch):
+    fake = FakeRuns(plant)
+    monkeypatch.setattr(macro, "run_staircase", fake)
+    runs = benches.TrimRuns("", "cells.spice", ".", macro.Conditions(vdd=1.98, temp=70.0), benches.centre_steps)
+    found = trim.search(runs, confirm=False)
+    assert [call[0] for call in fake.calls] == ["trim_first"]
+    assert found.code == 17 and found.residual is None

@@ -18,7 +18,7 @@ def phase_at(expression, time):
 
 def test_staircase_frequency_of_each_step():
     freqs = [10.625e6, 10.700e6, 10.775e6]
-    starts = macro.step_times(len(freqs))
+    starts = macro.step_times([macro.FIRST_STEP, macro.FREQ_STEP, macro.FREQ_STEP])
     expression = macro.phase_expression(freqs, starts)
     for freq, start in zip(freqs, starts):
         time = start + 2e-6
@@ -27,17 +27,22 @@ def test_staircase_frequency_of_each_step():
 
 
 def test_staircase_phase_is_continuous():
-    starts = macro.step_times(2)
+    starts = macro.step_times([macro.FIRST_STEP, macro.FREQ_STEP])
     expression = macro.phase_expression([10.700e6, 10.725e6], starts)
     edge = starts[1]
     jump = phase_at(expression, edge + 1e-12) - phase_at(expression, edge - 1e-12)
     assert abs(jump) < 1e-3
 
 
-def test_step_times_first_longer_and_scaled():
-    assert macro.step_times(3) == pytest.approx([0, 10e-6, 17e-6, 24e-6])
-    assert macro.step_times(2, 3.0) == pytest.approx([0, 30e-6, 51e-6])
-    assert macro.step_times(3, 1.0, macro.SWEEP_STEP) == pytest.approx([0, 10e-6, 19e-6, 28e-6])
+def test_step_lengths_by_kind():
+    steps = [Step(10.7e6, 15), Step(10.725e6, 15), Step(10.725e6, 23), Step(10.75e6, 23)]
+    assert macro.durations(steps) == [9e-6, 7e-6, 6e-6, 7e-6]
+    assert macro.durations(steps, macro.SWEEP_STEP) == [9e-6, 8.5e-6, 6e-6, 8.5e-6]
+
+
+def test_step_times_add_up_and_scale():
+    assert macro.step_times([9e-6, 7e-6, 6e-6]) == pytest.approx([0, 9e-6, 16e-6, 22e-6])
+    assert macro.step_times([9e-6, 7e-6], 3.0) == pytest.approx([0, 27e-6, 48e-6])
 
 
 def test_step_scale_from_environment(monkeypatch):
@@ -54,13 +59,13 @@ def levels(lines, bit):
 
 
 def test_code_bits_in_order():
-    lines = macro.code_sources([0b00110], [0.0, 10e-6], 1.8)
+    lines = macro.code_sources([0b00110], [0.0, 9e-6], 1.8)
     found = [float(levels(lines, bit).split()[3]) for bit in range(5)]
     assert found == [0.0, 1.8, 1.8, 0.0, 0.0]
 
 
 def test_code_step_is_a_real_edge():
-    starts = macro.step_times(3)
+    starts = macro.step_times([9e-6, 7e-6, 6e-6])
     lines = macro.code_sources([15, 15, 23], starts, 1.8)
     # 15 = 01111 and 23 = 10111: bits 3 and 4 move at the third step
     assert "pwl" not in levels(lines, 0)
@@ -72,7 +77,7 @@ def test_code_step_is_a_real_edge():
 @pytest.mark.parametrize("code", [-1, 32, 3.0, True])
 def test_code_outside_span_fails(code):
     with pytest.raises(ValueError):
-        macro.code_sources([code], [0.0, 10e-6], 1.8)
+        macro.code_sources([code], [0.0, 9e-6], 1.8)
 
 
 def test_corner_header_takes_trim_conditions():
@@ -97,6 +102,6 @@ def test_deck_measures_every_step_over_its_last_microsecond():
     asked = macro.staircase_deck("* h", "c.spice", conditions, steps, 0.01, True)
     plain = macro.staircase_deck("* h", "c.spice", conditions, steps, 0.01, False)
     assert "wrdata probes.txt" in asked and "wrdata" not in plain
-    assert "meas tran vout1 avg vout from=1.6e-05 to=1.7e-05" in plain
-    assert "meas tran vout0 avg vout from=9e-06 to=1e-05" in plain
-    assert "tran 5e-10 1.7e-05 0 5e-10" in plain
+    assert "meas tran vout1 avg vout from=1.5e-05 to=1.6e-05" in plain
+    assert "meas tran vout0 avg vout from=8e-06 to=9e-06" in plain
+    assert "tran 5e-10 1.6e-05 0 5e-10" in plain

@@ -139,3 +139,17 @@ def test_bad_start_codes_raise(first, second):
     with pytest.raises(TrimError):
         search(plant, first, second)
     assert plant.calls == []
+
+
+# ------------------------------------------------------------------------------
+# Search without its confirmation run
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("target", [4.3, 15.0, 26.6])
+def test_unconfirmed_search_picks_the_same_code(target):
+    confirmed, plain = Plant(-1, target), Plant(-1, target)
+    full = search(confirmed)
+    short = search(plain, confirm=False)
+    assert short.code == full.code and short.pinned == full.pinned
+    assert plain.calls == [15, 23]
+    assert short.residual is None

@@ -74,25 +74,27 @@ class TrimRuns:
         return self.known[code]
 
 
-def trim_and_run(corner_steps, probe_steps=(), next_step=macro.NEXT_STEP):
+def trim_and_run(corner_steps, probe_steps=(), freq_step=macro.FREQ_STEP, confirm=True):
     """Trim search, then the corner's staircase at the code found.
 
     Only a corner run of the usual steps and no probes can serve as the
-    confirmation run."""
+    confirmation run. Where it cannot, confirm=False leaves the confirmation
+    out, for a bench that reads no residual."""
     header, netlist, folder, corner = environment()
-    shared = not probe_steps and next_step == macro.NEXT_STEP
+    shared = not probe_steps and freq_step == macro.FREQ_STEP
     runs = TrimRuns(header, netlist, folder, corner, corner_steps if shared else None)
-    found = trim.search(runs)
+    found = trim.search(runs, confirm=confirm or runs.corner_steps is not None)
     if runs.corner_run is not None:
         return found, runs.corner_run, corner
     run = macro.run_staircase(header, netlist, folder, "corner", corner, corner_steps(found.code),
-                              probe_steps=probe_steps, next_step=next_step)
+                              probe_steps=probe_steps, freq_step=freq_step)
     return found, run, corner
 
 
 def say_trim(found):
     say("trim_code", found.code)
-    say("trim_residual_mv", found.residual * 1e3)
+    if found.residual is not None:
+        say("trim_residual_mv", found.residual * 1e3)
     say("trim_pinned", int(bool(found.pinned)))
 
 
@@ -129,11 +131,11 @@ def sweep():
     edges = (0, SWEEP_HZ.index(macro.CENTRE_HZ), len(SWEEP_HZ) - 1)
     code = fixed_code()
     if code is None:
-        found, run, corner = trim_and_run(sweep_steps, probe_steps=edges, next_step=macro.SWEEP_STEP)
+        found, run, corner = trim_and_run(sweep_steps, probe_steps=edges, freq_step=macro.SWEEP_STEP)
     else:
         header, netlist, folder, corner = environment()
         run = macro.run_staircase(header, netlist, folder, "corner", corner, sweep_steps(code), probe_steps=edges,
-                                  next_step=macro.SWEEP_STEP)
+                                  freq_step=macro.SWEEP_STEP)
         found = None
     freqs, volts = np.array([step.freq_hz for step in run.steps]), np.array(run.volts)
 
@@ -181,7 +183,10 @@ def centre_errors(volts):
 
 
 def centre():
-    found, run, corner = trim_and_run(centre_steps)
+    # The corner run reads the error after trim, so the search's confirmation
+    # run at 27 C and 1.8 V, whose residual no row reads, is left out where
+    # the corner run cannot serve as it.
+    found, run, corner = trim_and_run(centre_steps, confirm=False)
     error, untrimmed, slope = centre_errors(run.volts)
     say("error_khz", abs(error))
     say("error_signed_khz", error)

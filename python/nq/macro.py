@@ -26,15 +26,16 @@ CODE_EDGE   = 2e-9
 # ------------------------------------------------------------------------------
 
 # From power-on the resonator rings up and the chain's coupling capacitors
-# settle, which takes 9 to 10 us to 0.03 mV at typical. A code step or a
-# 25 kHz step near the centre then settles to 0.06 mV in 7 us, 0.03% of the
-# 172 mV span. Near 10.775 MHz, closer to the resonator's parallel
-# resonance, a step takes 9 us at the slow corner, so the sweep's steps are
-# longer. The output is averaged over the last 1 us of each step, and
-# NQ_STEP_SCALE stretches every step for the settling check.
-FIRST_STEP  = 10.0e-6
-NEXT_STEP   = 7.0e-6
-SWEEP_STEP  = 9.0e-6
+# settle to 0.06 mV in 9 us. A code step settles to 0.13 mV in 6 us and a
+# 25 kHz step near the centre to 0.06 mV in 7 us at typical. Near 10.775 MHz,
+# closer to the resonator's parallel resonance, a step needs 8.5 us to
+# 0.1 mV at the slow corner, so the sweep's steps are longer. The output is
+# averaged over the last 1 us of each step, and NQ_STEP_SCALE stretches
+# every step for the settling check.
+FIRST_STEP  = 9.0e-6
+CODE_STEP   = 6.0e-6
+FREQ_STEP   = 7.0e-6
+SWEEP_STEP  = 8.5e-6
 AVERAGE     = 1.0e-6
 
 PROBE_NODES = {
@@ -82,9 +83,25 @@ def step_scale():
     return scale
 
 
-def step_times(count, scale=1.0, next_step=NEXT_STEP):
+def durations(steps, freq_step=FREQ_STEP):
+    """Length of each step: a frequency step takes freq_step, a code step alone CODE_STEP."""
+    lengths = []
+    for index, step in enumerate(steps):
+        if index == 0:
+            lengths.append(FIRST_STEP)
+        elif step.freq_hz != steps[index - 1].freq_hz:
+            lengths.append(freq_step)
+        else:
+            lengths.append(CODE_STEP)
+    return lengths
+
+
+def step_times(lengths, scale=1.0):
     """Start of each step and the end of the last."""
-    return [0.0] + [scale * (FIRST_STEP + index * next_step) for index in range(count)]
+    starts = [0.0]
+    for length in lengths:
+        starts.append(starts[-1] + scale * length)
+    return starts
 
 
 # ------------------------------------------------------------------------------
@@ -145,8 +162,8 @@ def code_sources(codes, starts, vdd):
 # Deck
 # ------------------------------------------------------------------------------
 
-def staircase_deck(header, netlist, conditions, steps, amp, probes=False, scale=1.0, next_step=NEXT_STEP):
-    starts = step_times(len(steps), scale, next_step)
+def staircase_deck(header, netlist, conditions, steps, amp, probes=False, scale=1.0, freq_step=FREQ_STEP):
+    starts = step_times(durations(steps, freq_step), scale)
     ends = starts[1:]
     average = scale * AVERAGE
     lines = [
@@ -184,14 +201,14 @@ def staircase_deck(header, netlist, conditions, steps, amp, probes=False, scale=
 
 
 def run_staircase(header, netlist, folder, name, conditions, steps, amp=0.010, probe_steps=(),
-                  next_step=NEXT_STEP):
+                  freq_step=FREQ_STEP):
     scale = step_scale()
-    text = staircase_deck(header, netlist, conditions, steps, amp, bool(probe_steps), scale, next_step)
+    text = staircase_deck(header, netlist, conditions, steps, amp, bool(probe_steps), scale, freq_step)
     count = len(steps)
     names = [f"vout{index}" for index in range(count)] + [f"tail{index}" for index in range(count)] + ["idd"]
     values = spice.run_deck(text, folder, name, names)
     probes = {}
-    starts = step_times(count, scale, next_step)
+    starts = step_times(durations(steps, freq_step), scale)
     for index in probe_steps:
         probes[index] = read_probes(Path(folder) / "probes.txt", steps[index].freq_hz, starts[index + 1])
     return Staircase(list(steps), [values[f"vout{index}"] for index in range(count)], values["idd"] * 1e6,

@@ -20,7 +20,7 @@ class TrimError(ValueError):
 @dataclass(frozen=True)
 class TrimResult:
     code: int
-    residual: float
+    residual: float | None
     pinned: str
     runs: tuple
 
@@ -43,7 +43,7 @@ def _measure(measure, code, runs):
     return float(error)
 
 
-def search(measure, first=NOMINAL, second=SECOND):
+def search(measure, first=NOMINAL, second=SECOND, confirm=True):
     if first == second:
         raise TrimError(f"the two first codes must differ, both are {first}")
     first_log, second_log = math.log(r3_ratio(first)), math.log(r3_ratio(second))
@@ -71,5 +71,8 @@ def search(measure, first=NOMINAL, second=SECOND):
         pinned = ""
 
     # confirmation run
+    # Left out where nothing reads the residual; the code is the same.
+    if not confirm:
+        return TrimResult(code, None, pinned, tuple(runs))
     error = _measure(measure, code, runs)
     return TrimResult(code, error, pinned, tuple(runs))

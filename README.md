@@ -116,7 +116,7 @@ The settling run, `make settling`, ran the sweep bench at every corner as
 CI does and then again at the code that it chose, with every step three
 times as long, and compared the outputs. The largest difference at each
 corner, as a share of the span, is given below, against the 0.1% that is
-allowed. The run was made on commit @SETTLING_COMMIT@.
+allowed. The run was made on commit 46cb412.
 
 | Corner | Trim code | Largest difference (% of span) |
 |---|---|---|
@@ -128,7 +128,8 @@ The crossing run, `make crossings`, ran the limiter, buffer, quiet, sweep
 and centre benches without mismatch at four corners: slow_high (ss, -20 C,
 1.98 V, passives high), fast_low (ff, 70 C, 1.62 V, passives low),
 slow_passives_low (ss, -20 C, 1.62 V, passives low) and fast_passives_high
-(ff, 70 C, 1.98 V, passives high). Its table is copied below.
+(ff, 70 C, 1.98 V, passives high), on commit a9038e2, whose sweep steps
+were 7 us long instead of 9 us. Its table is copied below.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -154,7 +155,7 @@ pins and the board's decoupling, with the IF source and the resonator
 returned to the board ground. The quiet bench holds this case at typical
 and, with mismatch, at the slow corner. Its input is terminated in 1 kOhm
 and kicked by a 10 uV step at 0.5 us, and the limiter output is read from
-4 to 6 us. Hand runs of the bench at tt with 1 nH, in a version that read
+3 to 5 us. Hand runs of the bench at tt with 1 nH, in a version that read
 the output from 6 to 8 us, gave 0.0098 mV at 10 Ohm and 31 mV at 30 Ohm,
 far over the row's 1 mV.
 
