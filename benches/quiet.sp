@@ -21,7 +21,9 @@ iref    vdd  iref  1u
 * terminated input, kicked by a 10 uV step
 * The kick stays in the chain's linear range, where a stable chain rings down
 * in a few microseconds. A 1 mV kick drove every stage into limiting, and
-* the coupling capacitors then took 9 us to recover at the slow corner.
+* the coupling capacitors then took 9 us to recover at the slow corner. With
+* mismatch the start-up itself leaves up to 0.9 mV at 3 to 5 us, so the
+* output is read from 6 to 8 us.
 vkick   src  0  pwl(0 0 0.5u 0 0.502u 10u)
 rsrc    src  if_in  1k
 
@@ -41,10 +43,10 @@ cref    audio_ref 0 10p
 .save v(xdut.lim_p) v(xdut.lim_n)
 
 .control
-tran 0.5n 5u 0 0.5n
+tran 0.5n 8u 0 0.5n
 let out = v(xdut.lim_p) - v(xdut.lim_n)
-meas tran out_max max out from=3u to=5u
-meas tran out_min min out from=3u to=5u
+meas tran out_max max out from=6u to=8u
+meas tran out_min min out from=6u to=8u
 let quiet_mv = 500 * (out_max - out_min)
 print quiet_mv
 .endc

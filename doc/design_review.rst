@@ -132,9 +132,9 @@ one whole-macro waveform. The findings and their covers are listed below.
        settled, so a straight discriminator read 0.8 to 1% of linearity and
        the centre runs' slope read 9 to 13% low.
      - high
-     - Steps of 10 us from power-on, 9 us after a step of the static sweep
-       and 7 us after a code step or the centre runs' 25 kHz step, averaged
-       over their last 1 us.
+     - Steps of 9 us from power-on, 8.5 us after a step of the static
+       sweep, 7 us after the centre runs' 25 kHz step and 6 us after a code
+       step, averaged over their last 1 us.
      - make settling, which compares the sweep with one of steps three
        times as long (README.md, section 4); row linearity
    * - 11
@@ -144,9 +144,10 @@ one whole-macro waveform. The findings and their covers are listed below.
      - The core is simulated from the project's own extraction, with
        parallel fingers merged and couplings under 0.25 fF dropped. The
        decoder runs as its RTL under d_cosim. The trim search runs its
-       first two codes in one transient, shares its confirmation with the
-       corner run at typical, and the untrimmed error takes one more step
-       of that run.
+       first two codes in one transient and shares its confirmation with
+       the corner run at typical; the centre bench leaves the confirmation
+       out at the other corners, where no row reads it. The untrimmed error
+       takes one more step of the corner run.
      - CPU time of .ci/run on a fresh clone, recorded in README.md
    * - 12
      - The buffer's offset at balance moved 11 mV/V with supply and 2.5 mV

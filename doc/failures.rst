@@ -198,10 +198,11 @@ the settling run agreed within 0.099% at typical and 0.082% at the fast
 corner, but differed by 0.22% at the slow corner, where the last steps,
 closest to the resonator's parallel resonance, settle more slowly: 0.42 mV
 was still missing after 7 us at 10.775 MHz and 0.035 mV after 9 us (the
-slow corner's long sweep with its output written out). The sweep's steps
-are now 9 us, the centre runs' and trim runs' steps 7 us, the first step
-10 us, each averaged over its last 1 us, and make settling runs the long
-sweep at the code that the usual sweep chose.
+slow corner's long sweep with its output written out). The steps are
+now 9 us from power-on, 6 us after a code step, 7 us after the centre
+runs' 25 kHz step and 8.5 us after a step of the sweep, each averaged over
+its last 1 us, and make settling runs the long sweep at the code that the
+usual sweep chose.
 
 2.5 Quiet-input kick
 --------------------
@@ -212,7 +213,10 @@ limiting, and the coupling capacitors then take about 9 us to recover, so
 the window caught the recovery rather than any oscillation. The kick is
 now 10 uV, in the chain's linear range, and the six samples read 0.005 to
 0.024 mV from 5.5 to 7.5 us after it (signoff sim of the quiet bench at
-the slow corner). The bench now reads 2.5 to 4.5 us after the kick.
+the slow corner). A shorter run that read 2.5 to 4.5 us after the kick,
+tried to save CPU time, read up to 0.86 mV of the start-up's own tail at
+the slow corner with mismatch (.ci/run on commit 1abbc56), so the bench
+keeps the longer run.
 
 3. Run time
 ===========

@@ -155,9 +155,8 @@ pins and the board's decoupling, with the IF source and the resonator
 returned to the board ground. The quiet bench holds this case at typical
 and, with mismatch, at the slow corner. Its input is terminated in 1 kOhm
 and kicked by a 10 uV step at 0.5 us, and the limiter output is read from
-3 to 5 us. Hand runs of the bench at tt with 1 nH, in a version that read
-the output from 6 to 8 us, gave 0.0098 mV at 10 Ohm and 31 mV at 30 Ohm,
-far over the row's 1 mV.
+6 to 8 us. Hand runs of the same bench at tt with 1 nH gave 0.0098 mV at
+10 Ohm and 31 mV at 30 Ohm, far over the row's 1 mV.
 
 ## 6. Drawn core
 
