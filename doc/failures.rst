@@ -242,3 +242,15 @@ lines held by the pins). The code is static or steps once in a run, so the
 decoder now runs as its RTL in Icarus under ngspice's d_cosim, which took
 7.3 s, and its lines leave through 1 kOhm. The synthesised gates are left
 to the decoder's own bench and flow, which signoff/pending lists.
+
+3.3 CPU time of CI
+------------------
+
+The first .ci/run on a fresh clone with the drawn core (commit 05f398f)
+took 4808 s of CPU, user plus sys, against 4500 s. Each staircase step now
+has the length that its kind needs (section 2.4) instead of the longest,
+the centre bench leaves out the search's confirmation run at the slow and
+fast corners, where no row reads its residual (the code does not depend
+on it), and the limiter bench's runs are 4 us instead of 5 us. The next
+fresh-clone run took 3620 s (commit 1abbc56).
+

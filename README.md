@@ -116,13 +116,13 @@ The settling run, `make settling`, ran the sweep bench at every corner as
 CI does and then again at the code that it chose, with every step three
 times as long, and compared the outputs. The largest difference at each
 corner, as a share of the span, is given below, against the 0.1% that is
-allowed. The run was made on commit 46cb412.
+allowed. The run was made on commit 2d54d99.
 
 | Corner | Trim code | Largest difference (% of span) |
 |---|---|---|
-| tt | 16 | 0.0120 |
-| slow | 23 | 0.0184 |
-| fast | 7 | 0.0128 |
+| tt | 16 | 0.0194 |
+| slow | 23 | 0.0389 |
+| fast | 7 | 0.0224 |
 
 The crossing run, `make crossings`, ran the limiter, buffer, quiet, sweep
 and centre benches without mismatch at four corners: slow_high (ss, -20 C,
