@@ -122,8 +122,8 @@ each frequency step of the sweep left a tail of up to 1 mV (section 2.4).
 
 With the lower pair biased at 0.45 vdd, the tail sat near 50 mV at ss,
 -20 C and 1.62 V. The bias divider now sets 0.55 vdd, and the centre runs
-with mismatch read 0.23 to 0.26 V of tail at balance at that corner (centre
-bench, slow).
+with mismatch read 0.23 to 0.26 V of tail at balance at that corner (.ci/run
+on commit 7800a01, centre bench, slow).
 
 1.13 Third harmonic at the band edge
 ------------------------------------
@@ -146,9 +146,9 @@ With the new buffer and the extracted core, the trim chose code 13 at
 typical, and the fast corner's mismatch samples codes 2 to 8, two codes
 from the end of the span (first whole sign-off run of the drawn core). The
 units are 84 um long instead of 81.3 um, which raises R3 by 3.3%, about
-2.5 codes, to R3n = 1100 Ohm. The next whole sign-off run chose code 15 at
-typical, and its mismatch samples chose codes 5 to 9 at the fast corner and
-20 to 26 at the slow one.
+2.5 codes, to R3n = 1100 Ohm. In .ci/run on commit 7800a01 the mismatch
+samples chose codes 13 to 18 at typical, 5 to 9 at the fast corner and 20
+to 26 at the slow one.
 
 2. Benches
 ==========
@@ -252,5 +252,6 @@ has the length that its kind needs (section 2.4) instead of the longest,
 the centre bench leaves out the search's confirmation run at the slow and
 fast corners, where no row reads its residual (the code does not depend
 on it), and the limiter bench's runs are 4 us instead of 5 us. The next
-fresh-clone run took 3620 s (commit 1abbc56).
+fresh-clone run took 3620 s (commit 1abbc56), and 3845 s once the quiet
+bench went back to its longer run (commit 7800a01).
 

@@ -31,7 +31,7 @@ netlist.
 
 The table below is `spec/table.md` of the whole sign-off run
 `signoff run signoff/neper_quad.toml` made by .ci/run on a fresh clone of
-commit @COMMIT@, copied as the tool wrote it. The drawn core is simulated
+commit 7800a01, copied as the tool wrote it. The drawn core is simulated
 from its extraction with capacitance only, and the other blocks from their
 schematics with estimated wire loads. The tool's status column says "on
 the schematic" for every row of this configuration, while the cells that
@@ -43,7 +43,30 @@ samples a corner for the centre rows and at the slow corner for the
 quiet-input row. The run ended in SIGNOFF OPEN. Rows that are not
 measured yet stand in `signoff/pending`, which CI prints.
 
-@TABLE@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Supply current at 1.8 V, 27 C, typical | at most 270 | 216.68 | uA | tt | 216.68 | 216.68 | met on the schematic |
+| Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -0.68197 | dB | fast | -0.68197 | -0.07558 | met on the schematic |
+| Audio buffer phase margin | at least 55 | 93.174 | deg | slow | 93.174 | 96.032 | met on the schematic |
+| Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span | at most 3 | 1.6693 | % | fast | 0.9296 | 1.6693 | met on the schematic |
+| Centre error after one trim at 27 C and 1.8 V, with mismatch | at most 15 | 4.0465 | kHz | fast sample 1 | 0.15008 | 4.0465 | met on the schematic |
+| Centre error before trim, at the nominal code 15, reported only | no limit | 1.8516 | kHz | tt sample 1 | 0.9951 | 14.97 | measured on the schematic (stretch) |
+| Recovered-audio THD at 31 mV input, 75 kHz deviation, 1 kHz | at most 3 |  | % |  |  |  | not measured |
+| AM rejection at 10 mV input with 30% AM | at least 30 |  | dB |  |  |  | not measured |
+| Model against transistors on discriminator slope | at most 10 |  | % |  |  |  | not measured |
+| Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| S/N at 10 mV input and 22.5 kHz deviation, noise estimated from .noise | at least 50 |  | dB |  |  |  | not measured (stretch) |
+| Limiter output for 1 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -2.522 | dB | fast | -2.522 | -0.17115 | met on the schematic (stretch) |
+| Self-checking bench of the trim decoder against its model | at most 0 |  |  |  |  |  | not measured |
+| Unknown outputs of the trim decoder in the Icarus reset test | at most 0 |  |  |  |  |  | not measured |
+| Routing and DRC violations of the decoder after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Worst slack of the decoder at the slow corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst slack of the decoder at the fast corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Port amplifier output, peak differential, as a multiple of 2nUT | at least 3 | 3.6494 |  | fast | 3.6494 | 6.3362 | met on the schematic |
+| Third harmonic at the bridge top, share of the fundamental | at most 2 | 1.2322 | % | fast | 0.72081 | 1.2322 | met on the schematic |
+| Limiter output, peak, with the input terminated and kicked, through a real supply | at most 1 | 0.0016982 | mV | tt | 0.0016982 | 0.0016982 | met on the schematic |
+| Limiter output, peak, with the input terminated and kicked, through a real supply, with mismatch | at most 1 | 0.024555 | mV | slow sample 5 | 0.00518 | 0.024555 | met on the schematic |
 
 The last four rows are the project's own: the port amplifiers' output as a
 multiple of 2nUT at the corner's temperature and the third harmonic at the
@@ -52,11 +75,11 @@ quiet-input run through a real supply at typical and, with mismatch, at the
 slow corner (section 5).
 
 The drawn core has its own configuration, `signoff/nq_core.toml`, of kind
-analog. In the same CI run it ended in @CORE_VERDICT@ with zero DRC errors
+analog. In the same CI run it ended in SIGNOFF PASS with zero DRC errors
 in the kit's KLayout deck and in Magic's full rules, an LVS match, an area
-of @AREA@ um2, and its own row: R3 of the drawn core at codes 0 and 31
-against the trim law, relative to code 15, at most 0.6% (worst @LAW@% at
-@LAW_AT@).
+of 47829 um2, and its own row: R3 of the drawn core at codes 0 and 31
+against the trim law, relative to code 15, at most 0.6% (worst 0.094008% at
+the fast corner).
 
 ## 2. Sign-off
 
@@ -109,8 +132,8 @@ The figures below were measured once, and are not timed tests.
 
 | Quantity | Value | Run |
 |---|---|---|
-| CPU time of .ci/run, user plus sys | @CPU@ s | `/usr/bin/time bash .ci/run` with CI=true and an empty HOME on a fresh clone of commit @COMMIT@, 8 cores; its wall time was @WALL@ s |
-| CPU time of one whole-macro transient at tt (4 us, 0.5 ns maximum step) | 14.6 s | `/usr/bin/time ngspice -b run.sp` in the supply bench's tt folder, machine otherwise idle, before this commit's last changes to the follower and trim |
+| CPU time of .ci/run, user plus sys | 3845 s | `/usr/bin/time bash .ci/run` with CI=true and an empty HOME on a fresh clone of commit 7800a01, 8 cores; its wall time was 600 s |
+| CPU time of one whole-macro transient at tt (4 us, 0.5 ns maximum step) | 11.6 s | `/usr/bin/time ngspice -b run.sp` in the supply bench's tt folder of the run above, machine otherwise idle, the least of two |
 
 The settling run, `make settling`, ran the sweep bench at every corner as
 CI does and then again at the code that it chose, with every step three
@@ -128,19 +151,19 @@ The crossing run, `make crossings`, ran the limiter, buffer, quiet, sweep
 and centre benches without mismatch at four corners: slow_high (ss, -20 C,
 1.98 V, passives high), fast_low (ff, 70 C, 1.62 V, passives low),
 slow_passives_low (ss, -20 C, 1.62 V, passives low) and fast_passives_high
-(ff, 70 C, 1.98 V, passives high), on commit a9038e2, whose sweep steps
-were 7 us long instead of 9 us. Its table is copied below.
+(ff, 70 C, 1.98 V, passives high), on commit 7800a01. Its table is copied
+below.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -0.87266 | dB | fast_low | -0.87266 | -0.058459 | met on the schematic |
+| Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -0.87816 | dB | fast_low | -0.87816 | -0.064455 | met on the schematic |
 | Audio buffer phase margin | at least 55 | 92.78 | deg | slow_high | 92.78 | 96.101 | met on the schematic |
 | Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output | at least 1 | 1 |  | slow_high | 1 | 1 | met on the schematic |
-| Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span | at most 3 | 1.8025 | % | fast_low | 0.87998 | 1.8025 | met on the schematic |
-| Centre error after one trim at 27 C and 1.8 V, nominal devices | at most 15 | 4.4777 | kHz | slow_passives_low | 2.354 | 4.4777 | met on the schematic |
-| Port amplifier output, peak differential, as a multiple of 2nUT | at least 3 | 3.3189 |  | fast_low | 3.3189 | 6.8453 | met on the schematic |
-| Third harmonic at the bridge top, share of the fundamental | at most 2 | 1.4807 | % | slow_passives_low | 0.57548 | 1.4807 | met on the schematic |
-| Limiter output, peak, with the input terminated and kicked, through a real supply | at most 1 | 0.18531 | mV | slow_high | 0.0029302 | 0.18531 | met on the schematic |
+| Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span | at most 3 | 1.8335 | % | fast_low | 0.93946 | 1.8335 | met on the schematic |
+| Centre error after one trim at 27 C and 1.8 V, nominal devices | at most 15 | 4.4247 | kHz | slow_passives_low | 2.4223 | 4.4247 | met on the schematic |
+| Port amplifier output, peak differential, as a multiple of 2nUT | at least 3 | 3.3201 |  | fast_low | 3.3201 | 6.8467 | met on the schematic |
+| Third harmonic at the bridge top, share of the fundamental | at most 2 | 1.481 | % | slow_passives_low | 0.58008 | 1.481 | met on the schematic |
+| Limiter output, peak, with the input terminated and kicked, through a real supply | at most 1 | 0.014672 | mV | slow_high | 0.00039544 | 0.014672 | met on the schematic |
 
 Every row was met and the run ended in SIGNOFF PASS for that configuration.
 The trim chose code 3 at slow_passives_low and code 28 at
