@@ -225,23 +225,29 @@ keeps the longer run.
 ------------------
 
 Simulated from the sign-off tool's own capacitance extraction (605 devices
-and 1652 capacitors, most under 0.1 fF), a 4 us whole-macro transient took
-35.6 s of CPU against 19 s for the schematic. Most of the increase came
-from the small coupling capacitors, which fill in the matrix: without them
-a 2 us run took 8.5 s instead of 14.7 s. The project's own extraction
-(layout/extract.tcl) merges parallel fingers and drops couplings under
-0.25 fF, which keeps 97% of the wiring capacitance, and the 4 us run takes
-16.3 s.
+and 1652 capacitors, most under 0.1 fF), the supply bench's 4 us
+whole-macro transient at typical took 35.6 s of CPU against 19 s with the
+schematic core (signoff sim of that bench). Most of the increase came from
+the small coupling capacitors, which fill in the matrix: in hand runs of
+the same deck shortened to 2 us, ngspice alone took 8.5 s without them and
+14.7 s with them. The project's own extraction (layout/extract.tcl) merges
+parallel fingers and drops couplings under 0.25 fF, which keeps 97% of the
+wiring capacitance (sum of the extracted capacitors), and ngspice alone
+then took 16.3 s for the 4 us run.
 
 3.2 Decoder in the whole-macro runs
 -----------------------------------
 
-The decoder's kit-cell netlist held half of the macro's MOSFETs and 40% of
-a whole-macro transient's CPU (2 us at typical: 8.6 s, and 5.6 s with its
-lines held by the pins). The code is static or steps once in a run, so the
-decoder now runs as its RTL in Icarus under ngspice's d_cosim, which took
-7.3 s, and its lines leave through 1 kOhm. The synthesised gates are left
-to the decoder's own bench and flow, which signoff/pending lists.
+The decoder's kit-cell netlist held half of the macro's MOSFETs. In hand
+runs of the supply bench's deck shortened to 2 us at typical, ngspice took
+8.6 s with it and 5.6 s with its lines held by the pins, so about a third
+of a whole-macro transient. The code is static or steps once in a run, so
+the decoder now runs as its RTL in Icarus under ngspice's d_cosim, and its
+lines leave through 1 kOhm. Later repeats of these runs on this machine
+scattered by up to a third, and they put the RTL between the two, at 5.9
+to 8.7 s, mostly the cost of XSPICE's event handling and input bridge. The
+synthesised gates are left to the decoder's own bench and flow, which
+signoff/pending lists.
 
 3.3 CPU time of CI
 ------------------

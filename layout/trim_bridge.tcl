@@ -414,21 +414,16 @@ proc nq_trim_layout::trim_bridge {{cell nq_bridge_trim}} {
     }
 
     # port routes to the top edge
-    vwire metal2 $lo_p_x $lower_tab_y [expr {$outer_run_y + 0.15}] 0.3
-    hwire metal2 $outer_run_y [expr {$lo_p_pin - 0.2}] [expr {$lo_p_x + 0.15}] 0.3
-    vwire metal2 $lo_p_pin $outer_run_y $height 0.4
-
-    vwire metal2 $rf_p_x $lower_tab_y [expr {$outer_run_y + 0.15}] 0.3
-    hwire metal2 $outer_run_y [expr {$rf_p_x - 0.15}] [expr {$rf_p_pin + 0.2}] 0.3
-    vwire metal2 $rf_p_pin $outer_run_y $height 0.4
-
-    vwire metal2 $lo_n_tab_x $upper_tab_y [expr {$inner_run_y + 0.15}] 0.3
-    hwire metal2 $inner_run_y [expr {$lo_n_pin - 0.2}] [expr {$lo_n_tab_x + 0.15}] 0.3
-    vwire metal2 $lo_n_pin $inner_run_y $height 0.4
-
-    vwire metal2 $rf_n_tab_x $upper_tab_y [expr {$inner_run_y + 0.15}] 0.3
-    hwire metal2 $inner_run_y [expr {$rf_n_pin - 0.2}] [expr {$rf_n_tab_x + 0.15}] 0.3
-    vwire metal2 $rf_n_pin $inner_run_y $height 0.4
+    foreach {tab_x tab_y run_y pin_x} [list \
+            $lo_p_x     $lower_tab_y $outer_run_y $lo_p_pin \
+            $rf_p_x     $lower_tab_y $outer_run_y $rf_p_pin \
+            $lo_n_tab_x $upper_tab_y $inner_run_y $lo_n_pin \
+            $rf_n_tab_x $upper_tab_y $inner_run_y $rf_n_pin] {
+        set side [expr {$pin_x > $tab_x ? 1 : -1}]
+        vwire metal2 $tab_x $tab_y [expr {$run_y + 0.15}] 0.3
+        hwire metal2 $run_y [expr {$pin_x + 0.2 * $side}] [expr {$tab_x - 0.15 * $side}] 0.3
+        vwire metal2 $pin_x $run_y $height 0.4
+    }
 
     foreach {name x} [list lo_p $lo_p_pin lo_n $lo_n_pin rf_n $rf_n_pin rf_p $rf_p_pin] {
         pin $name metal2 [expr {$x - 0.2}] [expr {$height - 0.5}] [expr {$x + 0.2}] $height
