@@ -259,5 +259,7 @@ the centre bench leaves out the search's confirmation run at the slow and
 fast corners, where no row reads its residual (the code does not depend
 on it), and the limiter bench's runs are 4 us instead of 5 us. The next
 fresh-clone run took 3620 s (commit 1abbc56), and 3845 s once the quiet
-bench went back to its longer run (commit 7800a01).
+bench went back to its longer run (commit 7800a01). The last run, on
+commit 3be7aff with the same benches, took 4027 s, which shows how far the
+same work scatters on this machine.
 

@@ -31,7 +31,7 @@ netlist.
 
 The table below is `spec/table.md` of the whole sign-off run
 `signoff run signoff/neper_quad.toml` made by .ci/run on a fresh clone of
-commit 7800a01, copied as the tool wrote it. The drawn core is simulated
+commit 3be7aff, copied as the tool wrote it. The drawn core is simulated
 from its extraction with capacitance only, and the other blocks from their
 schematics with estimated wire loads. The tool's status column says "on
 the schematic" for every row of this configuration, while the cells that
@@ -46,18 +46,18 @@ measured yet stand in `signoff/pending`, which CI prints.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Supply current at 1.8 V, 27 C, typical | at most 270 | 216.68 | uA | tt | 216.68 | 216.68 | met on the schematic |
-| Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -0.68197 | dB | fast | -0.68197 | -0.07558 | met on the schematic |
+| Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -0.68197 | dB | fast | -0.68197 | -0.075588 | met on the schematic |
 | Audio buffer phase margin | at least 55 | 93.174 | deg | slow | 93.174 | 96.032 | met on the schematic |
-| Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span | at most 3 | 1.6693 | % | fast | 0.9296 | 1.6693 | met on the schematic |
-| Centre error after one trim at 27 C and 1.8 V, with mismatch | at most 15 | 4.0465 | kHz | fast sample 1 | 0.15008 | 4.0465 | met on the schematic |
-| Centre error before trim, at the nominal code 15, reported only | no limit | 1.8516 | kHz | tt sample 1 | 0.9951 | 14.97 | measured on the schematic (stretch) |
+| Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span | at most 3 | 1.6693 | % | fast | 0.92964 | 1.6693 | met on the schematic |
+| Centre error after one trim at 27 C and 1.8 V, with mismatch | at most 15 | 4.0465 | kHz | fast sample 1 | 0.15007 | 4.0465 | met on the schematic |
+| Centre error before trim, at the nominal code 15, reported only | no limit | 1.8516 | kHz | tt sample 1 | 0.99512 | 14.97 | measured on the schematic (stretch) |
 | Recovered-audio THD at 31 mV input, 75 kHz deviation, 1 kHz | at most 3 |  | % |  |  |  | not measured |
 | AM rejection at 10 mV input with 30% AM | at least 30 |  | dB |  |  |  | not measured |
 | Model against transistors on discriminator slope | at most 10 |  | % |  |  |  | not measured |
 | Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | S/N at 10 mV input and 22.5 kHz deviation, noise estimated from .noise | at least 50 |  | dB |  |  |  | not measured (stretch) |
-| Limiter output for 1 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -2.522 | dB | fast | -2.522 | -0.17115 | met on the schematic (stretch) |
+| Limiter output for 1 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -2.522 | dB | fast | -2.522 | -0.17116 | met on the schematic (stretch) |
 | Self-checking bench of the trim decoder against its model | at most 0 |  |  |  |  |  | not measured |
 | Unknown outputs of the trim decoder in the Icarus reset test | at most 0 |  |  |  |  |  | not measured |
 | Routing and DRC violations of the decoder after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
@@ -132,8 +132,8 @@ The figures below were measured once, and are not timed tests.
 
 | Quantity | Value | Run |
 |---|---|---|
-| CPU time of .ci/run, user plus sys | 3845 s | `/usr/bin/time bash .ci/run` with CI=true and an empty HOME on a fresh clone of commit 7800a01, 8 cores; its wall time was 600 s |
-| CPU time of one whole-macro transient at tt (4 us, 0.5 ns maximum step) | 11.6 s | `/usr/bin/time ngspice -b run.sp` in the supply bench's tt folder of the run above, machine otherwise idle, the least of two |
+| CPU time of .ci/run, user plus sys | 4027 s | `/usr/bin/time bash .ci/run` with CI=true and an empty HOME on a fresh clone of commit 3be7aff, 8 cores; its wall time was 628 s. The same script on commit 7800a01, whose figures agree to four digits, took 3845 s |
+| CPU time of one whole-macro transient at tt (4 us, 0.5 ns maximum step) | 11.6 s | `/usr/bin/time ngspice -b run.sp` in the supply bench's tt folder of the .ci/run on commit 7800a01, machine otherwise idle, the least of two |
 
 The settling run, `make settling`, ran the sweep bench at every corner as
 CI does and then again at the code that it chose, with every step three
