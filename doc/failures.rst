@@ -263,3 +263,64 @@ bench went back to its longer run (commit 7800a01). The last run, on
 commit 3be7aff with the same benches, took 4027 s, which shows how far the
 same work scatters on this machine.
 
+
+4. Model
+========
+
+The figures below come from the model bench, `signoff sim
+signoff/neper_quad.toml model --corner C`, on the cells as they stood then.
+
+4.1 Quiescent Gilbert cell in the audio noise
+---------------------------------------------
+
+The first noise estimate took the audio band's own noise from a .noise run
+of the core and buffer with no signal. There the Gilbert quad sits
+balanced and passes the 1/f noise of its four devices straight to the
+output (a per-device noise summary at 1 kHz put them first, each about
+five times the buffer's input pair), and the model read 37.8 dB of S/N at
+tt. In use the quad and the lower pair switch, their low-frequency noise
+is chopped to the carrier, and their noise at the crossings is counted as
+the ports' jitter. The direct term now comes from the buffer driven through
+the Gilbert cell's two 20 kOhm loads, which gave 24 uV in the audio band
+at tt against 104 uV before.
+
+4.2 Jitter from compressed edges
+--------------------------------
+
+The jitter of each zero-crossing stage was first taken as its output noise
+over the slope of its output edge in the block transient. The limiter's
+output edge (22.9 V/us at tt) is compressed by its later stages, so its
+first stage's noise, amplified by the full small-signal gain, was counted
+against a slope that the first stage never sees, and the ports' third
+stages limit as well. The per-device summary of the port noise
+at 10.7 MHz put the LO port's input pair at 78% of the output noise power.
+The crossing slope is now the signal's own through the small-signal gain
+that .noise reports, and the limiter's noise is read at its first stage's
+output, which is still linear at 10 mV. The limiter's share fell from
+110 uV to 8 uV in the audio band at tt.
+
+4.3 S/N short of its stretch row
+--------------------------------
+
+The model estimates 41.5 dB of S/N at tt, 40.5 dB at slow and 42.3 dB at
+fast (model bench, all three corners, commit of the model's first landing),
+against the stretch row's 50 dB. The ports' jitter sets it: the port
+amplifiers' inputs are 7.7 mV peak at tt (5.8 mV at slow), where the plan
+expected 15 to 25 mV, because the bridge top carries 17 mV rather than 30
+to 50 mV, and their first pairs (10 um by 0.5 um at 4 uA a side) are the
+largest noise source. Each doubling of the port input level or halving of
+the first pair's noise voltage is worth 6 dB. The row is a stretch row and
+gates nothing. It stays listed in signoff/pending with its best figure,
+since raising either the top's level or the port pairs' current changes
+the drawn core and the supply budget.
+
+4.4 Comparator range and the buffer fault
+-----------------------------------------
+
+The comparator run first covered a set phase of 42 to 138 degrees. With
+the planted buffer fault (tests/faults/buffer_feedback_decade.patch) the
+offset grows tenfold, the model trims the output to zero at code 9, and the
+75 kHz deviation then swings the port phase from 63 to 130 degrees, past
+the run's end, so the model stopped with an error instead of reading THD.
+The run now covers 30 to 150 degrees in eleven steps, and the fault reads
+30.4% THD at tt.

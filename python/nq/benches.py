@@ -2,6 +2,7 @@
 # benches.py  sweep and centre benches of the whole macro
 # ==============================================================================
 
+import json
 import os
 import sys
 from pathlib import Path
@@ -197,8 +198,55 @@ def centre():
     say("gilbert_tail_v", run.tail_v[0])
 
 
+# ------------------------------------------------------------------------------
+# Model bench
+# ------------------------------------------------------------------------------
+
+SLOPE_HZ     = [macro.CENTRE_HZ - SLOPE_STEP_HZ, macro.CENTRE_HZ, macro.CENTRE_HZ + SLOPE_STEP_HZ]
+CURVE_LEVELS = [0.002, 0.003, 0.005, 0.007, 0.010, 0.020, 0.031, 0.050, 0.100]
+
+
+def model_bench():
+    # Imported here so that the other benches do not load scipy.
+    from nq import blocks, model
+
+    header, netlist, folder, corner = environment()
+    found = blocks.simulate(header, netlist, folder, corner)
+    params = model.from_blocks(found)
+    macro_model = model.Macro(params)
+
+    # The transistor slope comes from its own whole-macro staircase at the
+    # nominal code, which the model is read at too.
+    run = macro.run_staircase(header, netlist, folder, "slope", corner,
+                              [Step(freq, model.NOMINAL_CODE) for freq in SLOPE_HZ])
+    transistor = measure.slope_v_per_khz(SLOPE_HZ, run.volts)
+    predicted = macro_model.slope_v_per_khz(SLOPE_HZ, model.NOMINAL_CODE)
+
+    figures = model.figures(macro_model)
+    say("thd_pct", figures.thd_pct)
+    say("am_rejection_db", figures.am_rejection_db)
+    say("am_rejection_offset_db", figures.am_rejection_offset_db)
+    say("snr_db", figures.snr_db)
+    say("slope_error_pct", model.slope_error_pct(predicted, transistor))
+    say("model_slope_mv_per_khz", predicted * 1e3)
+    say("transistor_slope_mv_per_khz", transistor * 1e3)
+    say("model_trim_code", figures.code)
+    reach = macro_model.trim_reach_khz()
+    say("trim_reach_low_khz", reach[0])
+    say("trim_reach_high_khz", reach[1])
+    for name, value in vars(figures.noise).items():
+        say(f"noise_{name}_uv", np.sqrt(value) * 1e6)
+    print("# snr_db: noise estimated from .noise at the quiescent operating point, "
+          "folded from the odd carrier harmonics at the ports' zero crossings")
+
+    thd, snr = model.curves(macro_model, figures.code, CURVE_LEVELS)
+    (folder / "model_curves.json").write_text(json.dumps({
+        "corner": os.environ.get("SIGNOFF_CORNER", ""), "code": figures.code,
+        "input_mv": [level * 1e3 for level in CURVE_LEVELS], "thd_pct": thd, "snr_db": snr}, indent=1))
+
+
 if __name__ == "__main__":
-    commands = {"sweep": sweep, "centre": centre}
+    commands = {"sweep": sweep, "centre": centre, "model": model_bench}
     if len(sys.argv) != 2 or sys.argv[1] not in commands:
         raise SystemExit(f"usage: benches.py {{{' | '.join(commands)}}}")
     commands[sys.argv[1]]()

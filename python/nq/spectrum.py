@@ -7,7 +7,8 @@ import numpy as np
 from nq.measure import MeasurementError
 
 
-def harmonics(time_s, volts, freq_hz, orders=(1, 2, 3), cycles=None):
+def _whole_periods(time_s, volts, freq_hz, cycles):
+    """Uniform grid over whole periods at the end of the record, with its samples."""
     time_s = np.asarray(time_s, dtype=float)
     volts = np.asarray(volts, dtype=float)
     if time_s.shape != volts.shape or time_s.ndim != 1:
@@ -19,15 +20,58 @@ def harmonics(time_s, volts, freq_hz, orders=(1, 2, 3), cycles=None):
     if not (np.isfinite(freq_hz) and freq_hz > 0):
         raise MeasurementError(f"frequency {freq_hz!r} is not a positive number")
 
-    # whole periods at the end of the record
     available = int(np.floor((time_s[-1] - time_s[0]) * freq_hz + 1e-9))
     count = available if cycles is None else int(cycles)
     if count < 1 or count > available:
         raise MeasurementError(f"record holds {available} whole periods, {count} asked")
     start = time_s[-1] - count / freq_hz
     grid = np.linspace(start, time_s[-1], 64 * count, endpoint=False)
-    samples = np.interp(grid, time_s, volts)
+    return grid, np.interp(grid, time_s, volts), count
+
+
+def harmonics(time_s, volts, freq_hz, orders=(1, 2, 3), cycles=None):
+    grid, samples, _ = _whole_periods(time_s, volts, freq_hz, cycles)
 
     # Fourier coefficients, peak amplitude of each order
-    phase = 2 * np.pi * freq_hz * (grid - start)
+    phase = 2 * np.pi * freq_hz * (grid - grid[0])
     return {order: 2 * abs(np.mean(samples * np.exp(-1j * order * phase))) for order in orders}
+
+
+# ------------------------------------------------------------------------------
+# Phase, mean and edge rate
+# ------------------------------------------------------------------------------
+
+def phasor(time_s, volts, freq_hz, cycles=None):
+    """Fundamental as a complex peak amplitude, v = |c| cos(2 pi f t + angle(c)).
+
+    The phase is referred to t = 0, so two nodes read over the same record
+    give their phase difference directly."""
+    grid, samples, _ = _whole_periods(time_s, volts, freq_hz, cycles)
+    return complex(2 * np.mean(samples * np.exp(-2j * np.pi * freq_hz * grid)))
+
+
+def period_mean(time_s, volts, freq_hz, cycles=None):
+    """Mean over whole periods at the end of the record."""
+    _, samples, _ = _whole_periods(time_s, volts, freq_hz, cycles)
+    return float(np.mean(samples))
+
+
+def crossing_slope(time_s, volts, freq_hz, cycles=None):
+    """Mean |dv/dt| where the waveform crosses zero, over whole periods at the end.
+
+    A waveform at freq_hz crosses zero twice a period. More or fewer
+    crossings mean ringing or a lost signal, and raise."""
+    grid, _, count = _whole_periods(time_s, volts, freq_hz, cycles)
+    time_s = np.asarray(time_s, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+
+    # samples of the window, with the one before it
+    first = max(int(np.searchsorted(time_s, grid[0], side="right")) - 1, 0)
+    time_s, volts = time_s[first:], volts[first:]
+    below = volts < 0
+    edges = np.nonzero(below[:-1] != below[1:])[0]
+    edges = edges[time_s[edges + 1] > grid[0]]
+    if not 2 * count - 1 <= edges.size <= 2 * count + 1:
+        raise MeasurementError(f"{edges.size} zero crossings in {count} periods, about {2 * count} expected")
+    slopes = (volts[edges + 1] - volts[edges]) / (time_s[edges + 1] - time_s[edges])
+    return float(np.mean(np.abs(slopes)))
