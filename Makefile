@@ -14,7 +14,7 @@ WITH_VENV     := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 MAGIC         := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNERS       := tt slow fast
 
-.PHONY: all venv decoder layout picture main test signoff settling crossings flow clean
+.PHONY: all venv decoder layout picture main test signoff settling crossings flow montecarlo plots clean
 
 all: venv decoder layout
 
@@ -105,6 +105,27 @@ crossings: venv decoder layout
 # The trim decoder through the stock flow, outside sign-off, in build/decoder/flow.
 flow: venv
 	PYTHONPATH=python $(VENV)/bin/python -m nq.decoder flow
+
+# The production trim on 100 mismatch samples at tt, then their table and
+# summary in build/montecarlo. The summary is written even where signoff
+# fails, and the target keeps signoff's exit status.
+montecarlo: venv decoder layout
+	$(WITH_VENV) signoff run signoff/macro/montecarlo.toml -j 3; status=$$?; \
+	PYTHONPATH=python $(VENV)/bin/python -m nq.montecarlo signoff/macro/montecarlo.toml \
+	  build/signoff/montecarlo build/montecarlo && exit $$status
+
+# The datasheet's curves in doc/, and the input impedance that its
+# application section quotes. The histogram reads the samples of make
+# montecarlo, and the THD and S/N curves the model bench's typical run.
+MODEL_CURVES ?= build/signoff/neper_quad/spec/model/tt/model_curves.json
+
+plots: venv decoder layout
+	$(WITH_VENV) signoff sim signoff/macro/plots.toml scurve limiter_levels input --corner tt,slow,fast -j 3 --out build/plots
+	PYTHONPATH=python $(VENV)/bin/python -m nq.plots draw-scurve signoff/macro/plots.toml build/plots doc/scurve.png
+	PYTHONPATH=python $(VENV)/bin/python -m nq.plots draw-limiter signoff/macro/plots.toml build/plots doc/limiter.png
+	PYTHONPATH=python $(VENV)/bin/python -m nq.plots draw-histogram signoff/macro/montecarlo.toml \
+	  build/montecarlo/samples.csv doc/centre_histogram.png
+	PYTHONPATH=python $(VENV)/bin/python -m nq.plots draw-model $(MODEL_CURVES) doc/model_curves.png
 
 clean:
 	rm -rf build

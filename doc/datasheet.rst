@@ -104,8 +104,8 @@ and reaches the audio only through the bridge's delay difference. The
 buffer's own noise behind the Gilbert loads is added directly.
 
 The model and the transistors agree on the discriminator's slope: the
-model bench runs one settled whole-macro staircase at code 15 (10.675,
-10.700 and 10.725 MHz) at each corner and compares the two slopes.
+model bench runs one settled whole-macro staircase at code 15 (10.675 and
+10.725 MHz) at each corner and compares the two slopes.
 
 MODELTABLE
 

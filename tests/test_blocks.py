@@ -329,7 +329,7 @@ def test_summary_names_and_units():
     assert len(pairs) == len(blocks.summary(found))
     assert pairs["r3_code15_ohm"] == pytest.approx(np.linspace(1360, 910, 32)[15])
     assert pairs["limiter_out_10mv_mv"] == pytest.approx(375)
-    assert pairs["top_phase_1mv_deg"] == pytest.approx(math.degrees(2.3))
+    assert pairs["top_phase_2mv_deg"] == pytest.approx(math.degrees(2.3))
     assert pairs["noise_lo_nv_rthz"] == pytest.approx(2000)
     assert pairs["noise_input_nv_rthz"] == pytest.approx(math.sqrt(5.2e-16) * 1e9)
     assert pairs["gilbert_138deg_mv"] == pytest.approx(found.gilbert_v[9] * 1e3)

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from nq.measure import (MeasurementError, centre_error_khz, fit_line, linearity_pct, monotonic,
-                        read_sweep, slope_v_per_khz)
+                        read_sweep, secant_v_per_khz, slope_v_per_khz)
 
 CASES = Path(__file__).parent / "cases" / "measure"
 FIGURES = (fit_line, slope_v_per_khz, linearity_pct, monotonic)
@@ -144,3 +144,30 @@ def test_unreadable_file_raises(name):
     assert (CASES / f"{name}.csv").exists() == (name != "absent")
     with pytest.raises(MeasurementError):
         sweep(name)
+
+
+# ------------------------------------------------------------------------------
+# Two-point slope
+# ------------------------------------------------------------------------------
+
+def test_secant_gives_its_slope_in_either_order():
+    freq = [10.675e6, 10.725e6]
+
+    assert secant_v_per_khz(freq, [0.030, -0.030]) == pytest.approx(-1.2e-3, rel=1e-12)
+    assert secant_v_per_khz(freq[::-1], [-0.030, 0.030]) == pytest.approx(-1.2e-3, rel=1e-12)
+    assert secant_v_per_khz(freq, [-0.030, 0.030]) == pytest.approx(1.2e-3, rel=1e-12)
+    assert secant_v_per_khz(freq, [0.060, -0.060]) == pytest.approx(-2.4e-3, rel=1e-12)
+
+
+@pytest.mark.parametrize("freq, volts", [
+    ([10.675e6, 10.725e6, 10.75e6], [0.03, -0.03, -0.06]),
+    ([10.675e6], [0.03]),
+    ([10.7e6, 10.7e6], [0.03, -0.03]),
+    ([10.675e6, 10.725e6], [0.03, math.nan]),
+    ([10.675e6, 10.725e6], ["0.03", "x"]),
+    (None, [0.03, -0.03]),
+])
+def test_secant_refuses_a_garbled_pair(freq, volts):
+    with pytest.raises(MeasurementError):
+        secant_v_per_khz(freq, volts)
+

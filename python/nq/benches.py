@@ -202,7 +202,7 @@ def centre():
 # Model bench
 # ------------------------------------------------------------------------------
 
-SLOPE_HZ     = [macro.CENTRE_HZ - SLOPE_STEP_HZ, macro.CENTRE_HZ, macro.CENTRE_HZ + SLOPE_STEP_HZ]
+SLOPE_HZ     = [macro.CENTRE_HZ - SLOPE_STEP_HZ, macro.CENTRE_HZ + SLOPE_STEP_HZ]
 CURVE_LEVELS = [0.002, 0.003, 0.005, 0.007, 0.010, 0.020, 0.031, 0.050, 0.100]
 
 
@@ -215,12 +215,12 @@ def model_bench():
     params = model.from_blocks(found)
     macro_model = model.Macro(params)
 
-    # The transistor slope comes from its own whole-macro staircase at the
-    # nominal code, which the model is read at too.
+    # The transistor slope comes from its own whole-macro staircase of two
+    # steps 50 kHz apart at the nominal code, which the model is read at too.
     run = macro.run_staircase(header, netlist, folder, "slope", corner,
                               [Step(freq, model.NOMINAL_CODE) for freq in SLOPE_HZ])
-    transistor = measure.slope_v_per_khz(SLOPE_HZ, run.volts)
-    predicted = macro_model.slope_v_per_khz(SLOPE_HZ, model.NOMINAL_CODE)
+    transistor = measure.secant_v_per_khz(SLOPE_HZ, run.volts)
+    predicted = measure.secant_v_per_khz(SLOPE_HZ, macro_model.static_output(SLOPE_HZ, model.NOMINAL_CODE))
 
     figures = model.figures(macro_model)
     say("thd_pct", figures.thd_pct)

@@ -30,8 +30,8 @@ RAMP        = 50e-9
 # steps twice as long, the top agreed within 0.5% in amplitude and 1.6 mrad
 # in phase at tt (0.7% and 2.5 mrad at slow, 0.5% and 1.8 mrad at fast), and
 # the limiter output within 0.14% and 0.3 mrad at every corner.
-LEVELS_V      = [1e-3, 2e-3, 3e-3, 5e-3, 7e-3, 10e-3, 13e-3, 20e-3, 31e-3, 50e-3, 100e-3]
-LIMITER_STEPS = [6.0e-6, 3.5e-6, 2.5e-6, 2.0e-6, 1.5e-6] + [1.0e-6] * 6
+LEVELS_V      = [2e-3, 3e-3, 5e-3, 7e-3, 10e-3, 13e-3, 20e-3, 31e-3, 50e-3, 100e-3]
+LIMITER_STEPS = [6.0e-6, 2.5e-6, 2.0e-6, 1.5e-6] + [1.0e-6] * 6
 SLEW_LEVEL_V  = 10e-3
 
 # comparator staircase, phase in degrees and scale of both sources

@@ -89,6 +89,22 @@ def slope_v_per_khz(freq_hz, volts):
     return slope * 1e3
 
 
+def secant_v_per_khz(freq_hz, volts):
+    """Slope between exactly two points, in either order."""
+    try:
+        freq = np.asarray(freq_hz, dtype=float)
+        value = np.asarray(volts, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("secant holds values that are not numbers") from None
+    if freq.shape != (2,) or value.shape != (2,):
+        raise MeasurementError("a secant needs exactly two frequencies and two outputs")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(value))):
+        raise MeasurementError("secant holds a value that is not finite")
+    if freq[0] == freq[1]:
+        raise MeasurementError("the two frequencies of a secant must differ")
+    return float((value[1] - value[0]) / ((freq[1] - freq[0]) / 1e3))
+
+
 def linearity_pct(freq_hz, volts):
     freq, value = _sweep(freq_hz, volts)
     slope, intercept = fit_line(freq, value)

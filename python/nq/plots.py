@@ -190,16 +190,26 @@ def draw_limiter(curves, config, path):
 
 
 def draw_histogram(samples, row, config, path):
+    from matplotlib.ticker import MaxNLocator
+
     pyplot, plot, axes = figure()
     errors = [sample.error_khz for sample in samples]
     reach = max(row.limit_khz, max(abs(error) for error in errors)) * 1.1
     axes.hist(errors, bins=max(1, round(2 * reach / BIN_KHZ)), range=(-reach, reach), color="tab:blue")
     for limit in (-row.limit_khz, row.limit_khz):
-        axes.axvline(limit, color="tab:red", linestyle="--", linewidth=1)
+        axes.axvline(limit, color="tab:red", linestyle="--", linewidth=1,
+                     label=f"limit \u00b1{row.limit_khz:g} kHz" if limit > 0 else None)
+    codes = sorted({sample.code for sample in samples})
+    axes.yaxis.set_major_locator(MaxNLocator(integer=True))
     axes.set_xlabel("Centre error after trim (kHz)")
     axes.set_ylabel("Samples")
-    axes.set_title(f"Centre error after trim, {config}, {len(samples)} samples")
+    axes.set_title(f"Centre error, {config}, {len(samples)} samples, codes {codes[0]} to {codes[-1]}")
+    axes.legend(loc="upper right")
     save(pyplot, plot, path)
+
+
+THD_LIMIT_PCT = 3.0
+SNR_GOAL_DB   = 50.0
 
 
 def draw_model(curves, path):
@@ -211,9 +221,17 @@ def draw_model(curves, path):
     axes.set_xlabel("Input level, peak (mV)")
     axes.set_ylabel("THD (%)", color="tab:blue")
     other.set_ylabel("S/N (dB)", color="tab:orange")
+
+    # Fixed scales with the specification's lines, so that a flat curve reads flat.
+    axes.set_ylim(0, max(4.0, 1.2 * max(curves["thd_pct"])))
+    other.set_ylim(min(30.0, min(curves["snr_db"]) - 5), max(60.0, max(curves["snr_db"]) + 5))
+    axes.axhline(THD_LIMIT_PCT, color="tab:blue", linestyle="--", linewidth=0.8, label="THD limit")
+    other.axhline(SNR_GOAL_DB, color="tab:orange", linestyle="--", linewidth=0.8, label="S/N stretch")
     code = "" if curves["code"] is None else f", code {curves['code']}"
     axes.set_title(f"THD and S/N, model, corner {curves['corner']}{code}")
     axes.grid(True, which="both", alpha=0.3)
+    lines = axes.get_lines() + other.get_lines()
+    axes.legend(lines, [line.get_label() for line in lines], loc="lower right")
     save(pyplot, plot, path)
 
 
