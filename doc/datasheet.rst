@@ -25,10 +25,11 @@ low-pass filters the product into audio. R3 is a 5-bit segmented trim
 array that spans plus and minus 20%, set once per die at 27 C and 1.8 V
 by the production trim (section 5).
 
-The macro draws 206 uA at 1.8 V and 27 C, limits fully at 2 mV peak, and
-runs from 1.62 to 1.98 V and from -20 to 70 C. The bridge, the trim array,
-both port amplifiers and the Gilbert cell are one drawn cell, nq_core,
-which every whole-macro figure below simulates from its extraction.
+The macro draws 217 uA at 1.8 V and 27 C, limits within 0.7 dB of its
+large-signal level at 2 mV peak (section 4), and runs from 1.62 to 1.98 V
+and from -20 to 70 C. The bridge, the trim array, both port amplifiers and
+the Gilbert cell are one drawn cell, nq_core, which every whole-macro
+figure below simulates from its extraction.
 
 2. Pins
 =======
@@ -53,9 +54,9 @@ audio_ref  output     audio reference                       10 pF to vss
 3. Operating conditions
 =======================
 
-Every figure holds over the conditions below. The three corners that the
-sign-off runs are the typical one and the two extremes of process, supply,
-temperature and passives.
+The figures are given over the conditions below. The three corners that
+the sign-off runs are the typical one and the two extremes of process,
+supply, temperature and passives.
 
 ======  =======  ========  =========  ======================
 Corner  Process  vdd (V)   Temp (C)   Resistors, capacitors
@@ -68,9 +69,38 @@ fast    ff       1.98      70         low
 4. Electrical characteristics
 =============================
 
-RUNNAME
+The table below was written by python/nq/characteristics.py from
+spec/values.csv of `signoff run signoff/neper_quad.toml`, run by .ci/run
+with CI=true and an empty HOME on a fresh clone of commit 0680934. Its
+Source column tells the model's figures, the decoder's RTL and routed
+gates, and the transistor runs apart.
 
-TABLE
+======================================================================================================  ========  ========  ========  ========  ====  ============
+Parameter                                                                                               Min       Typ       Max       Limit     Unit  Source
+======================================================================================================  ========  ========  ========  ========  ====  ============
+Supply current at 1.8 V, 27 C, typical                                                                  216.7     216.7     216.7     <= 270    uA    transistors
+Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level                            -0.682    -0.16     -0.07559  >= -3     dB    transistors
+Audio buffer phase margin                                                                               93.17     95.29     96.03     >= 55     deg   transistors
+Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span  0.9296    1.128     1.669     <= 3      %     transistors
+Centre error after one trim at 27 C and 1.8 V, with mismatch                                            0.1501    0.5874    4.047     <= 15     kHz   transistors
+Centre error before trim, at the nominal code 15, reported only (stretch)                               0.9951    2.054     14.97     reported  kHz   transistors
+Recovered-audio THD at 31 mV input, 75 kHz deviation, 1 kHz                                             1.584     1.678     1.898     <= 3      %     model
+AM rejection at 10 mV input with 30% AM                                                                 74.26     79.18     84.32     >= 30     dB    model
+Model against transistors on discriminator slope                                                        0.8648    2.01      2.074     <= 10     %     model
+Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, typical             1         1         1         >= 1            transistors
+Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, every corner        1         1         1         >= 1            transistors
+S/N at 10 mV input and 22.5 kHz deviation, noise estimated from .noise (stretch)                        40.52     41.53     42.33     >= 50     dB    model
+Limiter output for 1 mV peak at 10.7 MHz, relative to its large-signal level (stretch)                  -2.522    -0.4969   -0.1712   >= -3     dB    transistors
+Self-checking bench of the trim decoder against its model                                               0         0         0         <= 0            RTL
+Unknown outputs of the trim decoder in the Icarus reset test                                            0         0         0         <= 0            RTL
+Routing and DRC violations of the decoder after the stock OpenROAD flow                                 0         0         0         <= 0            routed gates
+Worst slack of the decoder at the slow corner with 5% derate                                            1.323     1.323     1.323     >= 0      ns    routed gates
+Worst slack of the decoder at the fast corner with 5% derate                                            0.4752    0.4752    0.4752    >= 0      ns    routed gates
+Port amplifier output, peak differential, as a multiple of 2nUT                                         3.649     4.899     6.336     >= 3            transistors
+Third harmonic at the bridge top, share of the fundamental                                              0.7208    0.9254    1.232     <= 2      %     transistors
+Limiter output, peak, with the input terminated and kicked, through a real supply                       0.001698  0.001698  0.001698  <= 1      mV    transistors
+Limiter output, peak, with the input terminated and kicked, through a real supply, with mismatch        0.00518             0.02456   <= 1      mV    transistors
+======================================================================================================  ========  ========  ========  ========  ====  ============
 
 Every transistor figure simulates the drawn core from its extraction
 (capacitance only) and the other blocks from their schematics with
@@ -107,7 +137,24 @@ The model and the transistors agree on the discriminator's slope: the
 model bench runs one settled whole-macro staircase at code 15 (10.675 and
 10.725 MHz) at each corner and compares the two slopes.
 
-MODELTABLE
+The model bench also prints the figures below at each corner, from the
+same CI run. The noise rows are the audio-band output noise, in 20 Hz to
+15 kHz, of each source that the S/N figure adds. The model bench stops with
+an error unless a lone poly resistor's .noise density lies within 0.8 to
+1.25 of 4kTR at the corner, and every run of the CI run passed that check.
+
+===========================================  ==========  ==========  ==========
+Figure                                       tt          slow        fast
+===========================================  ==========  ==========  ==========
+Trim code that centres the model             16          22          8
+Slope, model (mV/kHz)                        -1.209      -1.276      -1.099
+Slope, transistors (mV/kHz)                  -1.233      -1.287      -1.122
+AM rejection 15 kHz off centre (dB)          79.1        74.2        80.6
+Noise, LO port jitter (uV rms)               109.5       131.3       90.1
+Noise, RF port jitter (uV rms)               115.9       139.8       94.6
+Noise, limiter jitter (uV rms)               8.2         7.0         9.1
+Noise, buffer and Gilbert loads (uV rms)     24.4        23.7        24.8
+===========================================  ==========  ==========  ==========
 
 5. Trim
 =======
@@ -137,7 +184,26 @@ written.
 5.2 Centre error after trim
 ---------------------------
 
-MCTEXT
+The production command was run on 100 fixed-seed mismatch samples at tt
+(seeds 1 to 100) by `make montecarlo`, each a whole-macro simulation of the
+three-run search at 27 C and 1.8 V, on the cells and layout of commit
+70825c2 with the trim and production code of commit 8d93432. Every sample
+passed and none was pinned at an end of the span. The results are given
+below, and the histogram is in section 7.
+
+==================================  ============================================
+Quantity                            Value
+==================================  ============================================
+Samples                             100, none failed
+Mean centre error after trim        +0.042 kHz
+Standard deviation                  0.459 kHz
+Worst                               -0.839 kHz (sample 59), against 15 kHz
+Codes chosen (code: samples)        12: 3, 13: 6, 14: 16, 15: 23, 16: 27, 17: 17,
+                                    18: 7, 20: 1
+==================================  ============================================
+
+At the slow and fast corners the centre error after the same trim, with six
+mismatch samples a corner, is the centre-error row of section 4.
 
 6. Application information
 ==========================
@@ -145,7 +211,25 @@ MCTEXT
 6.1 Source impedance
 --------------------
 
-INPUTTEXT
+The IF input is a gate behind a coupling capacitor and 200 kOhm of bias, so
+its impedance at 10.7 MHz is high. The run `signoff sim
+signoff/macro/plots.toml input` (benches/input.sp, the limiter loaded by
+the follower, commit 0680934) gave the values below.
+
+======  =================  ===========  ============================
+Corner  Impedance (kOhm)   Angle (deg)  Parallel form
+======  =================  ===========  ============================
+tt      173.9              -36.6        216.7 kOhm with 51 fF
+slow    185.2              -37.5        233.4 kOhm with 49 fF
+fast    162.3              -34.6        197.3 kOhm with 52 fF
+======  =================  ===========  ============================
+
+The input does not terminate the ceramic filter, so the filter's own
+termination must be placed on the board. Every bench drives the input
+from 1 kOhm. Computed from the impedance above, a 10 kOhm source would
+lose 0.39 dB more than the 1 kOhm one at the fast corner, well inside the
+limiter's 2.3 dB of margin at 2 mV there. Sources above 1 kOhm were not
+simulated.
 
 6.2 Supply and ground impedance
 -------------------------------
@@ -161,12 +245,54 @@ row's 1 mV.
 6.3 Resonator tolerance
 -----------------------
 
-REACHTEXT
+The trim absorbs an error of the resonator's frequency as long as a code
+brings the bridge back to balance at 10.700 MHz. The model bench finds the
+frequency at which the output crosses zero at codes 0 and 31, at each
+corner's own supply and temperature, in the CI run of section 4. A
+resonator whose reactance curve lies shifted by the amounts below, to
+first order, is still centred by some code. A larger shift pins the code
+at an end and leaves the excess as centre error.
+
+======  ===============================  ==============================
+Corner  Centre at codes 31 and 0 (kHz)   Resonator shift absorbed (kHz)
+======  ===============================  ==============================
+tt      -22.0 and +27.9                  -27.9 to +22.0
+slow    -12.5 and +37.0                  -37.0 to +12.5
+fast    -34.5 and +15.6                  -15.6 to +34.5
+======  ===============================  ==============================
+
+Over all three corners the trim absorbs a resonator shift from -15.6 to
++12.5 kHz. The passive corners use most of the span: the untrimmed centre
+error at code 15 reached 15.0 kHz with mismatch (section 4).
 
 7. Typical curves
 =================
 
-CURVES
+The curves below are written by python/nq/plots.py through `make plots`.
+The S-curve and the limiter's output come from whole-macro and limiter
+runs at the three corners (signoff/macro/plots.toml, code 15), made on the
+cells of commit 70825c2. The THD and S/N curves come from the model at tt
+in the CI run of section 4, and the histogram from the Monte Carlo of
+section 5.2.
+
+The discriminator's S-curve over the band and beyond, at code 15 without
+trim, is shown first. The dotted lines mark 10.625 and 10.775 MHz.
+
+.. image:: scurve.png
+
+The limiter's output, the peak fundamental of lim_p - lim_n, against the
+input level from a 1 kOhm source is shown next.
+
+.. image:: limiter.png
+
+THD at 75 kHz deviation and S/N at 22.5 kHz deviation against input level,
+from the model, are flat above 2 mV because the chain limits there.
+
+.. image:: model_curves.png
+
+The centre error after trim of the 100 Monte Carlo samples is shown last.
+
+.. image:: centre_histogram.png
 
 8. Layout
 =========
@@ -181,4 +307,13 @@ doc/nq_core.png is written by `make picture`.
 9. Open items
 =============
 
-PENDING
+One row of the specification is not met. It is a stretch row, printed by
+every sign-off run and kept in signoff/pending.
+
+=====================================  ========  ============================  ================================
+Row                                    Limit     Best figure                   Cause
+=====================================  ========  ============================  ================================
+S/N at 10 mV and 22.5 kHz deviation    >= 50 dB  42.3 dB (fast), worst 40.5    port amplifier inputs of 7.7 mV
+(model, noise estimated from .noise)                                           peak against their first pairs'
+                                                                               noise (doc/failures.rst, 4.3)
+=====================================  ========  ============================  ================================

@@ -218,6 +218,18 @@ tried to save CPU time, read up to 0.86 mV of the start-up's own tail at
 the slow corner with mismatch (.ci/run on commit 1abbc56), so the bench
 keeps the longer run.
 
+2.6 Audio in the comparator run
+-------------------------------
+
+The comparator run of the model bench steps the port phase every 1.5 us.
+The Gilbert output settles within 0.3% of its range in that time, but the
+buffer's low-pass and output load need about 4 us, and against steps twice
+as long its audio output was off by up to 29 mV at tt and 36 mV at slow
+(block runs of the comparator at every corner, steps of 1.5 and 3 us). The
+model reads the Gilbert output only, and takes the buffer from its own
+block runs (a DC sweep and an AC run against the voltage at its pins), so
+the comparator run stays short.
+
 3. Run time
 ===========
 
@@ -264,6 +276,17 @@ commit 3be7aff with the same benches, took 4027 s, which shows how far the
 same work scatters on this machine.
 
 
+3.4 CPU time with the model
+---------------------------
+
+The first fresh-clone .ci/run with the model, the decoder's benches and
+their faults (commit 8d93432) took 5851 s of CPU, user plus sys, against
+6000 s: the model bench cost about 200 s a corner, and its fault reruns it
+at every corner. The model's slope is now read on two steps 50 kHz apart
+instead of three 25 kHz apart, and its limiter run starts at 2 mV instead
+of 1 mV, where the longest settling step was. The next run is recorded in
+README.md, section 4.
+
 4. Model
 ========
 
@@ -303,8 +326,8 @@ output, which is still linear at 10 mV. The limiter's share fell from
 --------------------------------
 
 The model estimates 41.5 dB of S/N at tt, 40.5 dB at slow and 42.3 dB at
-fast (model bench, all three corners, commit of the model's first landing),
-against the stretch row's 50 dB. The ports' jitter sets it: the port
+fast (model bench in .ci/run on commit 8d93432), against the stretch row's
+50 dB. The ports' jitter sets it: the port
 amplifiers' inputs are 7.7 mV peak at tt (5.8 mV at slow), where the plan
 expected 15 to 25 mV, because the bridge top carries 17 mV rather than 30
 to 50 mV, and their first pairs (10 um by 0.5 um at 4 uA a side) are the
@@ -322,5 +345,6 @@ the planted buffer fault (tests/faults/buffer_feedback_decade.patch) the
 offset grows tenfold, the model trims the output to zero at code 9, and the
 75 kHz deviation then swings the port phase from 63 to 130 degrees, past
 the run's end, so the model stopped with an error instead of reading THD.
-The run now covers 30 to 150 degrees in eleven steps, and the fault reads
-30.4% THD at tt.
+The run now covers 30 to 150 degrees in eleven steps. A model bench at tt
+on a patched copy then read 30.4% THD, and in .ci/run on commit 0680934
+the fault read 27.0 to 41.4% over the corners.

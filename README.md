@@ -31,38 +31,41 @@ netlist.
 
 The table below is `spec/table.md` of the whole sign-off run
 `signoff run signoff/neper_quad.toml` made by .ci/run on a fresh clone of
-commit 3be7aff, copied as the tool wrote it. The drawn core is simulated
+commit 0680934, copied as the tool wrote it. The drawn core is simulated
 from its extraction with capacitance only, and the other blocks from their
 schematics with estimated wire loads. The tool's status column says "on
 the schematic" for every row of this configuration, while the cells that
 each of its runs simulates begin with "nq_core, extracted by the
-project".
+project". The model rows come from the Python model (python/nq/model.py),
+whose parameters the model bench simulates at each corner, and the
+decoder's rows from its RTL in Icarus and its routed gates.
 The corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, -20 C, passives high)
 and fast (ff, 1.98 V, 70 C, passives low), with six fixed-seed mismatch
 samples a corner for the centre rows and at the slow corner for the
-quiet-input row. The run ended in SIGNOFF OPEN. Rows that are not
-measured yet stand in `signoff/pending`, which CI prints.
+quiet-input row. The run ended in SIGNOFF PASS. The stretch row for S/N is
+printed as missed and gates nothing, and `signoff/pending`, which CI
+prints, keeps it with its best figure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Supply current at 1.8 V, 27 C, typical | at most 270 | 216.68 | uA | tt | 216.68 | 216.68 | met on the schematic |
 | Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -0.68197 | dB | fast | -0.68197 | -0.075588 | met on the schematic |
 | Audio buffer phase margin | at least 55 | 93.174 | deg | slow | 93.174 | 96.032 | met on the schematic |
-| Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span | at most 3 | 1.6693 | % | fast | 0.92964 | 1.6693 | met on the schematic |
+| Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span | at most 3 | 1.6693 | % | fast | 0.92959 | 1.6693 | met on the schematic |
 | Centre error after one trim at 27 C and 1.8 V, with mismatch | at most 15 | 4.0465 | kHz | fast sample 1 | 0.15007 | 4.0465 | met on the schematic |
 | Centre error before trim, at the nominal code 15, reported only | no limit | 1.8516 | kHz | tt sample 1 | 0.99512 | 14.97 | measured on the schematic (stretch) |
-| Recovered-audio THD at 31 mV input, 75 kHz deviation, 1 kHz | at most 3 |  | % |  |  |  | not measured |
-| AM rejection at 10 mV input with 30% AM | at least 30 |  | dB |  |  |  | not measured |
-| Model against transistors on discriminator slope | at most 10 |  | % |  |  |  | not measured |
+| Recovered-audio THD at 31 mV input, 75 kHz deviation, 1 kHz | at most 3 | 1.8978 | % | fast | 1.5845 | 1.8978 | met on the schematic |
+| AM rejection at 10 mV input with 30% AM | at least 30 | 74.265 | dB | slow | 74.265 | 84.324 | met on the schematic |
+| Model against transistors on discriminator slope | at most 10 | 2.0741 | % | fast | 0.86476 | 2.0741 | met on the schematic |
 | Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| S/N at 10 mV input and 22.5 kHz deviation, noise estimated from .noise | at least 50 |  | dB |  |  |  | not measured (stretch) |
+| S/N at 10 mV input and 22.5 kHz deviation, noise estimated from .noise | at least 50 | 40.52 | dB | slow | 40.52 | 42.326 | missed on the schematic (stretch) |
 | Limiter output for 1 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -2.522 | dB | fast | -2.522 | -0.17116 | met on the schematic (stretch) |
-| Self-checking bench of the trim decoder against its model | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs of the trim decoder in the Icarus reset test | at most 0 |  |  |  |  |  | not measured |
-| Routing and DRC violations of the decoder after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst slack of the decoder at the slow corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst slack of the decoder at the fast corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Self-checking bench of the trim decoder against its model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown outputs of the trim decoder in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing and DRC violations of the decoder after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst slack of the decoder at the slow corner with 5% derate | at least 0 | 1.3228 | ns | tt | 1.3228 | 1.3228 | met |
+| Worst slack of the decoder at the fast corner with 5% derate | at least 0 | 0.4752 | ns | tt | 0.4752 | 0.4752 | met |
 | Port amplifier output, peak differential, as a multiple of 2nUT | at least 3 | 3.6494 |  | fast | 3.6494 | 6.3362 | met on the schematic |
 | Third harmonic at the bridge top, share of the fundamental | at most 2 | 1.2322 | % | fast | 0.72081 | 1.2322 | met on the schematic |
 | Limiter output, peak, with the input terminated and kicked, through a real supply | at most 1 | 0.0016982 | mV | tt | 0.0016982 | 0.0016982 | met on the schematic |
@@ -81,6 +84,9 @@ of 47829 um2, and its own row: R3 of the drawn core at codes 0 and 31
 against the trim law, relative to code 15, at most 0.6% (worst 0.094008% at
 the fast corner).
 
+The datasheet, doc/datasheet.rst, gives the same figures as minimum,
+typical and maximum, with the trim, the application data and the curves.
+
 ## 2. Sign-off
 
 The project needs the `signoff` command of its machine, which runs every
@@ -89,12 +95,14 @@ figure, and checks the drawn core's DRC, LVS and extraction. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 
-Two planted faults, each a patch applied to a copy of the project, must be
+Four planted faults, each a patch applied to a copy of the project, must be
 caught. The table lists them.
 
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/limiter_load_decimal.patch | the limiter's gain-stage loads typed 3.92 um long instead of 39.2 um | row limiting_2mv, limiter bench |
+| tests/faults/buffer_feedback_decade.patch | the audio buffer's feedback arms typed 3000 um long instead of 300 um, a gain of 7.5 that clips the audio | row thd, model bench (27.0 to 41.4% over the corners) |
+| tests/faults/decoder_segment_early.patch | the thermometer compares code[4:2] >= k instead of > k, so each segment turns on one step early | row logic_bench, logic bench (56 failures) |
 | tests/faults/core_channel_squeezed.patch | the routing channel under the Gilbert cell squeezed from 8 um to 2 um | LVS of the drawn core |
 
 ## 3. Commands
@@ -107,24 +115,34 @@ sweep of the IF over 10.625 to 10.775 MHz, and prints the sweep.
 
     make main
 
-The tests are the known-answer tests of the trim search, the sweep, drive
-and settling measurements, the harmonic estimate, the deck builder and the
-ngspice runner.
+The tests are the known-answer tests of the trim search, the production
+trim and its Monte Carlo readback, the sweep, drive and settling
+measurements, the harmonic, phase and edge-rate estimates, the block
+readback, the model's figures, the decoder's report parsers and benches,
+the datasheet table and plots, the deck builder and the ngspice runner.
 
     make test
 
 `.ci/run` runs `make test`, then `signoff run` on each configuration in
 `signoff/`, and prints `signoff/pending`. numpy, scipy, pytest and
-matplotlib come from PyPI, and ngspice, Icarus, Magic, netgen, KLayout and
-the kit from the machine. Other targets are listed below.
+matplotlib come from PyPI, and ngspice, Icarus, Magic, netgen, KLayout,
+OpenROAD with its flow scripts, Yosys and the kit from the machine. Other
+targets are listed below.
 
 | Target | Does |
 |---|---|
 | make layout | draws the core (layout/nq_core.tcl) and extracts it (layout/extract.tcl) under build/layout |
 | make signoff | both sign-off configurations |
+| make flow | the trim decoder through the stock OpenROAD flow (flow/run.sh) under build/decoder/flow |
+| make montecarlo | the production trim on 100 fixed-seed mismatch samples at tt (signoff/macro/montecarlo.toml), with its table and summary in build/montecarlo |
+| make plots | the datasheet's curves in doc/ (python/nq/plots.py, signoff/macro/plots.toml) and the input impedance |
 | make settling | the sweep bench at every corner as in CI and with steps three times as long, and their comparison |
 | make crossings | each block's shortest bench at the crossings of the specification's ranges (signoff/macro/crossings.toml) |
 | make picture | writes doc/nq_core.png from the drawn core (layout/render.py) |
+
+The production trim is `python3 -m nq.production`, run from a file of
+measured outputs or under signoff from the whole-macro simulation
+(doc/datasheet.rst, section 5).
 
 ## 4. Measurements
 
@@ -132,8 +150,26 @@ The figures below were measured once, and are not timed tests.
 
 | Quantity | Value | Run |
 |---|---|---|
-| CPU time of .ci/run, user plus sys | 4027 s | `/usr/bin/time bash .ci/run` with CI=true and an empty HOME on a fresh clone of commit 3be7aff, 8 cores; its wall time was 628 s. The same script on commit 7800a01, whose figures agree to four digits, took 3845 s |
+| CPU time of .ci/run, user plus sys | 5164 s | `/usr/bin/time bash .ci/run` with CI=true and an empty HOME on a fresh clone of commit 0680934, 8 cores; its wall time was 1004 s. The same script on commit 8d93432, which read the model's slope on three steps and started its limiter run at 1 mV, took 5851 s |
+| CPU time of the decoder's flow bench | 98.2 s | printed by the flow bench in the same run |
 | CPU time of one whole-macro transient at tt (4 us, 0.5 ns maximum step) | 11.6 s | `/usr/bin/time ngspice -b run.sp` in the supply bench's tt folder of the .ci/run on commit 7800a01, machine otherwise idle, the least of two |
+
+On a 2-core machine the CPU time above is about 43 minutes of CI's 120.
+
+The Monte Carlo of the production trim, `make montecarlo`, ran the
+production command on 100 fixed-seed mismatch samples at tt (seeds 1 to
+100), each a whole-macro simulation of the three-run search at 27 C and
+1.8 V, on the cells and layout of commit 70825c2 with python/nq/production.py
+as committed in 8d93432. Every sample passed and none was pinned at an end
+of the span. The figures are given below.
+
+| Quantity | Value |
+|---|---|
+| samples | 100, none failed |
+| mean centre error after trim | +0.042 kHz |
+| standard deviation | 0.459 kHz |
+| worst | -0.839 kHz (sample 59), against 15 kHz |
+| codes chosen (code: samples) | 12: 3, 13: 6, 14: 16, 15: 23, 16: 27, 17: 17, 18: 7, 20: 1 |
 
 The settling run, `make settling`, ran the sweep bench at every corner as
 CI does and then again at the code that it chose, with every step three
@@ -214,9 +250,11 @@ The sources are placed as follows.
 |---|---|
 | cells/ | one SPICE subcircuit a block, the drawn core nq_core and the top level neper_quad |
 | rtl/ | the trim decoder in SystemVerilog and its wrapper for the mixed-signal runs |
+| tb/ | the decoder's self-checking testbench and its reset test, for Icarus |
+| flow/ | the decoder's configuration, constraints and slack script for the stock OpenROAD flow, and the script that runs it |
 | layout/ | the Magic scripts of the drawn core and its extraction, and the picture script |
 | benches/ | ngspice decks and the resonator's bench model |
-| python/nq/ | trim search, sweep, drive and settling measurements, whole-macro decks |
+| python/nq/ | trim search, production trim, sweep, drive and settling measurements, whole-macro decks, block simulations and the macro model, decoder benches, datasheet table and plots |
 | tests/ | known-answer tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review table, design failures and the core's picture |
-| signoff/ | configurations, the copy of the locked limits, the shared cells and benches, the crossings, and the pending list |
+| doc/ | datasheet, design review table, design failures, the datasheet's curves and the core's picture |
+| signoff/ | configurations, the copy of the locked limits, the shared cells and benches, the decoder's benches, the crossings, the Monte Carlo, the plots' runs, and the pending list |
