@@ -102,9 +102,9 @@ Limiter output, peak, with the input terminated and kicked, through a real suppl
 Limiter output, peak, with the input terminated and kicked, through a real supply, with mismatch        0.00518             0.02456   <= 1      mV    transistors
 ======================================================================================================  ========  ========  ========  ========  ====  ============
 
-Every transistor figure simulates the drawn core from its extraction
-(capacitance only) and the other blocks from their schematics with
-estimated wire loads. Typ is the tt corner, or the median of its mismatch
+Where a transistor run includes the drawn core, it is simulated from its
+extraction (capacitance only), and the other blocks from their schematics
+with estimated wire loads. Typ is the tt corner, or the median of its mismatch
 samples, and Min and Max span all three corners and every sample. The
 centre-error rows hold six fixed-seed mismatch samples a corner, and the
 quiet-input row with mismatch six samples at the slow corner.
