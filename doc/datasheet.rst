@@ -297,7 +297,8 @@ The centre error after trim of the 100 Monte Carlo samples is shown last.
 8. Layout
 =========
 
-The drawn core, nq_core, is 160 um by 298 um (47,829 um2). The trim array,
+The drawn core, nq_core, is 160 um by 298 um (47,829 um2, from the sign-off
+run of signoff/nq_core.toml in the CI run of section 4). The trim array,
 R1 and R2 and the four bridge couplings lie at the bottom, the two port
 amplifiers above them as mirror images, and the Gilbert cell on top.
 doc/nq_core.png is written by `make picture`.
