@@ -14,7 +14,7 @@ WITH_VENV     := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 MAGIC         := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNERS       := tt slow fast
 
-.PHONY: all venv decoder layout picture main test signoff settling crossings flow montecarlo plots clean
+.PHONY: all venv decoder layout picture main test signoff settling crossings flow montecarlo plots noisecheck clean
 
 all: venv decoder layout
 
@@ -126,6 +126,12 @@ plots: venv decoder layout
 	PYTHONPATH=python $(VENV)/bin/python -m nq.plots draw-histogram signoff/macro/montecarlo.toml \
 	  build/montecarlo/samples.csv doc/centre_histogram.png
 	PYTHONPATH=python $(VENV)/bin/python -m nq.plots draw-model $(MODEL_CURVES) doc/model_curves.png
+
+# The model's port noise against whole-macro transients at tt with seeded
+# noise sources at both port inputs, in build/noisecheck. The trim code is
+# the search's, or the one given as NQ_TRIM_CODE=N on the command line.
+noisecheck: venv decoder layout
+	$(WITH_VENV) signoff sim signoff/macro/noisecheck.toml noisecheck --corner tt --out build/noisecheck
 
 clean:
 	rm -rf build

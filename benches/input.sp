@@ -15,7 +15,7 @@ xbias   vdd 0 iref vbn_lim vbn  nq_bias
 * limiter with the follower as its load, driven by a test source
 vin     if_in  0  dc 0  ac 1
 xlim    vdd 0 if_in vbn_lim lim_p lim_n  nq_limiter
-xfol    vdd 0 lim_p vbn top  nq_follower
+xfol    vdd 0 lim_p lim_n vbn top  nq_follower
 ctop    top  0  10p
 
 .control

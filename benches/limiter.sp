@@ -23,7 +23,7 @@ rsrc    src  if_in  1k
 * The follower drives the drawn core, whose trim lines hold code 15, the
 * nominal balance, through the decoder's output resistance.
 xlim    vdd 0 if_in vbn_lim lim_p lim_n  nq_limiter
-xfol    vdd 0 lim_p vbn top  nq_follower
+xfol    vdd 0 lim_p lim_n vbn top  nq_follower
 xcore   vdd 0 vbn top res hi hi hi lo lo lo lo hi hi gil_p gil_n  nq_core
 xres    res 0 bvd_resonator
 rhi     vdd hi 1k

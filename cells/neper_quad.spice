@@ -6,7 +6,7 @@
 
 xbias    vdd vss iref vbn_lim vbn                            nq_bias
 xlim     vdd vss if_in vbn_lim lim_p lim_n                   nq_limiter
-xfol     vdd vss lim_p vbn top                               nq_follower
+xfol     vdd vss lim_p lim_n vbn top                         nq_follower
 xcore    vdd vss vbn top res th0 th1 th2 th3 th4 th5 th6 b0 b1 gil_p gil_n  nq_core
 xdec     code0 code1 code2 code3 code4 th0 th1 th2 th3 th4 th5 th6 b0 b1 vdd vss  nq_trim_decode
 xbuf     vdd vss gil_p gil_n vbn audio audio_ref             nq_buffer
@@ -17,7 +17,8 @@ xbuf     vdd vss gil_p gil_n vbn audio audio_ref             nq_buffer
 * substrate), rounded up to whole femtofarads.
 cwvbnlim  vbn_lim    vss  27f  $ limiter tail line, 300 um
 cwvbn     vbn        vss  45f  $ follower, core and buffer, 500 um
-cwlimp    lim_p      vss  7f   $ limiter to follower, 80 um
+cwlimp    lim_p      vss  7f   $ limiter to follower, 80 um each
+cwlimn    lim_n      vss  7f
 cwtop     top        vss  9f   $ Cd to the core, 100 um
 cwgilp    gil_p      vss  9f   $ core to buffer, 100 um
 cwgiln    gil_n      vss  9f

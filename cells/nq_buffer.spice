@@ -26,7 +26,7 @@ xrfbn      minus      audio      vss   sky130_fd_pr__res_high_po   w=0.35  l=300
 xcfbn      minus      audio            sky130_fd_pr__cap_mim_m3_1  w=23    l=23
 
 * input pair
-* w/l of 8 gives gm/Id near 18 at 8 uA. A wider pair would lift the tail and
+* w/l of 8 gives gm/Id near 18 at 7.9 uA. A wider pair would lift the tail and
 * push the diode side towards triode. The 4 um length lowers the offset that
 * the unequal drain voltages of the two sides leave.
 xmplus     mirror     plus       tail  vss  sky130_fd_pr__nfet_01v8  w=32  l=4    nf=4   ad=9.28   as=9.28   pd=66.32  ps=66.32
@@ -38,7 +38,7 @@ xmminus    out        minus      tail  vss  sky130_fd_pr__nfet_01v8  w=32  l=4  
 xmdiode    mirror     mirror     vdd   vdd  sky130_fd_pr__pfet_01v8  w=320 l=2    nf=16  ad=92.80  as=92.80  pd=649.28 ps=649.28
 xmload     out        mirror     vdd   vdd  sky130_fd_pr__pfet_01v8  w=320 l=2    nf=16  ad=92.80  as=92.80  pd=649.28 ps=649.28
 
-* tail, 16 reference fingers for about 15 uA
+* tail, 16 reference fingers for about 15.8 uA
 xmtail     tail       vbn        vss   vss  sky130_fd_pr__nfet_01v8  w=32  l=2    nf=16  ad=9.28   as=9.28   pd=73.28  ps=73.28
 
 * output resistor
@@ -62,7 +62,7 @@ xcref      audio_ref  vss              sky130_fd_pr__cap_mim_m3_1  w=50    l=50
 
 * output bleed
 * One reference finger draws the inverting arm's standing current, about
-* 0.8 uA, out of audio, so the OTA need not sink it. Both track the bias.
+* 1.0 uA, out of audio, so the OTA need not sink it. Both track the bias.
 xmbleed    audio      vbn        vss   vss  sky130_fd_pr__nfet_01v8  w=2   l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * wire loads

@@ -5,7 +5,7 @@
 .subckt nq_gilbert vdd vss lo_p lo_n rf_p rf_n vbn outp outn
 
 * bias levels
-* 0.70 vdd for the quad gates and 0.55 vdd for the lower pair, about 4 uA.
+* 0.70 vdd for the quad gates and 0.55 vdd for the lower pair, about 3.6 uA.
 * At 0.45 vdd the tail fell to 50 mV at ss, -20 C and 1.62 V.
 xrq1    vdd  vq   vss  sky130_fd_pr__res_high_po  w=0.35 l=145
 xrq2    vq   vl   vss  sky130_fd_pr__res_high_po  w=0.35 l=73
@@ -38,7 +38,7 @@ xml2    eb   gln  tail vss  sky130_fd_pr__nfet_01v8  w=10 l=0.5 nf=2 ad=1.45 as=
 xmt     tail vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=34 l=2 nf=17 ad=4.9 as=5.4 pd=42 ps=47
 
 * loads
-* 20 kOhm: 0.2 V below vdd at rest, 0.4 V of differential range.
+* 20 kOhm: 0.2 V below vdd at rest, 0.34 V of differential range.
 xrlp    vdd  outp vss  sky130_fd_pr__res_high_po  w=0.35 l=20
 xrln    vdd  outn vss  sky130_fd_pr__res_high_po  w=0.35 l=20
 

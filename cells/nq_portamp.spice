@@ -13,8 +13,8 @@ xm1     outn inp  tail vss  sky130_fd_pr__nfet_01v8  w=10 l=0.5 nf=2 ad=1.45 as=
 xm2     outp inn  tail vss  sky130_fd_pr__nfet_01v8  w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.3
 
 * loads
-* 90 kOhm times 8 uA gives 0.7 V of differential swing, which keeps three
-* times 2nUT at the Gilbert gates at 70 C with resistors low.
+* 90 kOhm and the 6.9 uA tail give 0.9 V peak-to-peak differential, which
+* keeps three times 2nUT at the Gilbert gates at 70 C with resistors low.
 xrlp    vdd  outp vss  sky130_fd_pr__res_high_po  w=0.35 l=89.4
 xrln    vdd  outn vss  sky130_fd_pr__res_high_po  w=0.35 l=89.4
 
@@ -24,8 +24,9 @@ xmt     tail vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=14 l=2 nf=7 ad=2.3 as=2.6
 
 .subckt nq_portamp vdd vss inp inn vbn outp outn
 
-* Three stages, not two: a stage gives only 12 dB at 4 uA a side, and the
-* port inputs are 6.5 to 11 mV peak.
+* Three stages, not two: a stage gives only 13 dB at 3.4 uA a side. From the
+* 23 to 35 mV peak port inputs at tt, two stages reach 0.35 to 0.42 V peak,
+* short of the 0.46 V that limiting gives.
 
 * common-mode level
 xrv1    vdd  vcm  vss  sky130_fd_pr__res_high_po  w=0.35 l=190

@@ -150,6 +150,73 @@ units are 84 um long instead of 81.3 um, which raises R3 by 3.3%, about
 samples chose codes 13 to 18 at typical, 5 to 9 at the fast corner and 20
 to 26 at the slow one.
 
+1.15 Push-pull drive with the landed ladders
+-------------------------------------------
+
+The first push-pull drive doubled the landed three-section ladder on lim_n
+and coupled its end to a short-channel sink through 1 pF. In AC runs of the
+limiter, drive and drawn core at each corner (the last stage's output
+current driven as a square), the top reached 33 mV at 10.700 MHz and tt,
+twice the class-A figure, but the port inputs only 10 to 16 mV at
+10.625 MHz. The sink's gate loaded the ladder's 196 kOhm last node and got
+half of the follower's swing, and the ladders themselves lose 14 dB of
+fundamental between the limiter and the gates.
+
+1.16 Current drive from an undegenerated sink
+---------------------------------------------
+
+A weak follower (W/L of 4) and an undegenerated sink in weak inversion made
+the top a current-driven node, which its own capacitance filters. The AC
+runs predicted port inputs of 22 mV at the slow corner with the top's third
+harmonic at 1.7% at the fast one, but whole-macro transients at each
+corner and band edge read 2.49% of third harmonic at fast and 10.625 MHz,
+6 to 9% of second harmonic, and 243 uA of supply at tt. The sink's gate
+swung 50 mV, more than its nUT, and its exponential law distorted and
+rectified. The sink is now degenerated and the follower is again a
+full-size device, so the drive stays nearly linear.
+
+1.17 Ladder poles spread by the passive corners
+-----------------------------------------------
+
+With MIM shunts the ladders' poles move with the resistors and the MIM
+together, 27% slower at the slow corner and 25% faster at the fast one.
+Over a dozen ladder and top-shunt variants (whole-macro transients at
+10.625 MHz, slow and fast), the lesser port input at the slow corner and
+the top's third harmonic at the fast corner traded along one line, 14.5 mV
+with 1.86% and 16.2 mV with 2.15%, short of the 20 mV that the port-input
+row needs. The shunts are now NMOS gate capacitors, whose oxide thickness
+is thicker at ss and thinner at ff, against the resistors' corners, so the
+poles spread about 10%. The same transients then gave 22.1 mV at slow with
+1.69% at fast. The limiter's last load capacitors are NMOS gates for the
+same reason. At the crossings, where the resistors and the transistors
+take opposite corners, the spread is about 18% again (section 2.7).
+
+1.18 IF current in the vss return
+---------------------------------
+
+With the push-pull drive the quiet bench read 0.91 mV at tt, against
+0.0017 mV for the class-A drive, and one of six mismatch samples
+oscillated at 135 mV. At the slow corner every run oscillated at 0.6 to
+0.8 V. Hand runs of the quiet deck with the supply impedance in one rail
+at a time located it: 0.88 mV with 5 Ohm and 2 nH in vss alone and
+0.0006 mV in vdd alone at tt. The sink's IF current and the top shunt's
+returned through the vss pin, and the limiter input, referred to vss,
+took their drop across that pin's impedance back into 90 dB of gain.
+Returning the sink's current to the board ground in a diagnostic copy
+gave 0.011 mV at the slow corner. The top shunt now returns to vdd, and
+the sink's IF current returns to vdd through a 40 pF PMOS capacitor from
+its source node, which a 62-finger mirror holds at 60 uA. The quiet bench
+then read 0.0099 mV at the slow corner and 0.013 mV worst of six mismatch
+samples (signoff sim of the quiet bench at the slow corner).
+
+1.19 Bias resistors at the gate couplings
+-----------------------------------------
+
+The gates are AC-coupled through 2 pF so that the follower's gate sits at
+vdd and the sink's at its replica level. With 300 kOhm bias resistors the
+ladders' last nodes lost a quarter of their swing (whole-macro transients
+at 10.625 MHz, slow and fast). They are 1.1 MOhm.
+
 2. Benches
 ==========
 

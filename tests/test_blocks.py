@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -336,3 +337,115 @@ def test_summary_names_and_units():
     assert pairs["gilbert_66deg_x0.7_mv"] == pytest.approx(found.gilbert_v[13] * 1e3)
     assert pairs["buffer_gain_1khz"] == pytest.approx(0.675)
     assert pairs["buffer_out_low_v"] == -0.27
+
+
+# ------------------------------------------------------------------------------
+# Block readback from prepared records
+# ------------------------------------------------------------------------------
+
+# The records in cases/blocks/readback hold the last 5.5 periods of three 1 us
+# steps at 16 samples a period. phasor resamples them linearly and so reads a
+# fundamental 1.2% low, which is why amplitudes are held to 2%. The block
+# functions run on step plans cut to these three steps, so the records stay
+# small.
+#   limiter.txt     v(src)      5, 10, 20 mV, a sine
+#                   v(top)      13.8, 14.5, 14.9 mV on 1.1 V, at 0.21, 0.05, -0.12 rad from v(src)
+#                   out         375 mV at -1.42, -1.47, -1.50 rad from v(src)
+#   comparator.txt  steps       (78, 1.0), (90, 1.0), (90, 0.7)
+#                   lo_in       6.7, 6.7, 4.69 mV
+#                   rf_in       6.3, 6.1, 4.27 mV at 1.33, 1.54, 1.56 rad from lo_in
+#                   lo_out      390 mV at -0.84, -0.84, -0.83 rad from lo_in
+#                   rf_out      380 mV at -0.87, -0.86, -0.80 rad from rf_in
+#                   gilbert     mean -21, 4, 3 mV under a ripple at twice the carrier
+#                   audio_out   mean -14, 3, 2 mV under a ripple at twice the carrier
+#   buffer_dc.txt   pins        0.92 of the -0.4 to 0.4 V source, less 3 mV
+#                   out         -0.675 of the pins
+#   buffer_ac.txt   response    -0.675 behind one pole at 50 kHz
+READBACK = CASES / "readback"
+SHORT_PLANS = {"LEVELS_V": [5e-3, 10e-3, 20e-3], "LIMITER_STEPS": [1e-6] * 3,
+               "COMPARATOR_STEPS": [(78, 1.0), (90, 1.0), (90, 0.7)], "COMPARATOR_TIMES": [1e-6] * 3}
+GILBERT_CM = 1.6
+
+
+@pytest.fixture
+def readback(tmp_path, monkeypatch):
+    """A copy of the records, read through the block functions with the runs stood in for."""
+    folder = tmp_path / "readback"
+    shutil.copytree(READBACK, folder)
+
+    def run(text, run_folder, name, outputs=(), measures=(), noise=False):
+        for output in outputs:
+            if not (Path(run_folder) / output).is_file():
+                raise spice.SimulationError(f"{name}: no {output}")
+        return {measure: {"gilbert_cm": GILBERT_CM}[measure] for measure in measures}
+
+    monkeypatch.setattr(blocks, "run", run)
+    monkeypatch.delenv("NQ_STEP_SCALE", raising=False)
+    for name, value in SHORT_PLANS.items():
+        monkeypatch.setattr(blocks, name, value)
+    return folder
+
+
+def test_limiter_reads_top_and_output_phase_against_the_source(readback):
+    found = blocks.limiter("* tt", readback / "cells.spice", readback, TT)
+
+    assert found.input_v == pytest.approx([5e-3, 10e-3, 20e-3], rel=0.02)
+    assert found.top_v == pytest.approx([0.0138, 0.0145, 0.0149], rel=0.02)
+    assert found.top_rad == pytest.approx([0.21, 0.05, -0.12], abs=1e-4)
+    assert found.output_v == pytest.approx([0.375] * 3, rel=0.02)
+    assert found.output_rad == pytest.approx([-1.42, -1.47, -1.50], abs=1e-4)
+    assert found.slew_v_per_s == pytest.approx(0.375 * OMEGA, rel=0.02)
+
+
+def test_limiter_record_missing_its_last_step_fails(readback):
+    path = readback / "limiter.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-40]) + "\n")
+    with pytest.raises(MeasurementError, match="outside the record"):
+        blocks.limiter("* tt", readback / "cells.spice", readback, TT)
+
+
+def test_comparator_reads_port_phases_delays_and_means(readback):
+    found = blocks.comparator("* tt", readback / "cells.spice", readback, TT, 0.0145)
+
+    assert found.phi_set_rad == pytest.approx(np.radians([78, 90, 90]))
+    assert list(found.scale) == [1.0, 1.0, 0.7]
+    assert found.delta_rad == pytest.approx([1.33, 1.54, 1.56], abs=1e-4)
+    assert found.lo_in_v == pytest.approx([6.7e-3, 6.7e-3, 4.69e-3], rel=0.02)
+    assert found.rf_in_v == pytest.approx([6.3e-3, 6.1e-3, 4.27e-3], rel=0.02)
+    assert found.lo_out_v == pytest.approx([0.39] * 3, rel=0.02)
+    assert found.rf_out_v == pytest.approx([0.38] * 3, rel=0.02)
+    assert found.lo_delay_rad == pytest.approx([-0.84, -0.84, -0.83], abs=1e-4)
+    assert found.rf_delay_rad == pytest.approx([-0.87, -0.86, -0.80], abs=1e-4)
+    assert found.gilbert_v == pytest.approx([-0.021, 0.004, 0.003], abs=1e-5)
+    assert found.audio_v == pytest.approx([-0.014, 0.003, 0.002], abs=1e-5)
+    assert found.lo_slew_v_per_s == pytest.approx(0.39 * OMEGA, rel=0.02)
+    assert found.rf_slew_v_per_s == pytest.approx(0.38 * OMEGA, rel=0.02)
+    assert found.gilbert_cm_v == GILBERT_CM
+
+
+def test_buffer_static_input_is_read_at_its_pins(readback):
+    found = blocks.buffer("* tt", readback / "cells.spice", readback, TT, GILBERT_CM)
+    source = np.linspace(-0.4, 0.4, 81)
+    freq = np.array([10.0, 1e3, 1e5, 1e7])
+
+    assert found.dc_in_v == pytest.approx(0.92 * source - 0.003, abs=1e-9)
+    assert found.dc_out_v == pytest.approx(-0.675 * (0.92 * source - 0.003), abs=1e-9)
+    assert found.buffer_freq_hz == pytest.approx(freq)
+    assert found.buffer_response == pytest.approx(-0.675 / (1 + 1j * freq / 50e3), rel=1e-8)
+
+
+def test_buffer_sweep_missing_a_point_fails(readback):
+    path = readback / "buffer_dc.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasurementError, match="81 expected"):
+        blocks.buffer("* tt", readback / "cells.spice", readback, TT, GILBERT_CM)
+
+
+def test_buffer_deck_reads_both_runs_at_the_buffer_pins():
+    text = blocks.buffer_deck("* tt", "cells.spice", TT, GILBERT_CM)
+
+    assert "let response = (v(audio) - v(audio_ref)) / (v(gil_p) - v(gil_n))" in text
+    assert "let pins = v(gil_p) - v(gil_n)" in text
+    assert "wrdata buffer_dc.txt pins out" in text

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nq import model
+from nq import blocks, model
 from nq.model import (Bridge, Buffer, Comparator, Limiter, Macro, ModelError, Noise, Params, Resonator,
                       am_rejection_db, band_power, folded_phase_density, port_ratio, read_resonator,
                       shunts_from_ratios, slope_error_pct, snr_db, tap_a, tap_b, thd_pct)
@@ -302,3 +302,217 @@ def test_centre_and_trim_reach_of_the_ideal_macro():
     low, high = macro.trim_reach_khz()
     assert sorted([low, high]) == pytest.approx(sorted((value - model.CENTRE_HZ) / 1e3 for value in expected), abs=0.02)
     assert low < 0 < high
+
+
+# ------------------------------------------------------------------------------
+# The product's code handed to the model
+# ------------------------------------------------------------------------------
+
+def law_log(code):
+    return math.log(1.0 / (1.0 / 1.242 + code / 77.0))
+
+
+@pytest.mark.parametrize("code", [12, 18])
+def test_figures_are_read_at_the_code_handed_over(code):
+    # A limiter that does not limit, so AM reaches the output and rejection is finite.
+    macro = Macro(ideal_params(limiting=False))
+    handed = model.figures(macro, code)
+    balanced = model.figures(macro, 15)
+    assert handed.code == code and balanced.code == 15
+    assert handed.thd_pct > balanced.thd_pct
+    assert model.figures(macro).code == macro.trim_code() == 15
+
+
+def test_reach_from_the_balance_at_the_chosen_code_is_the_centre_shift():
+    macro = Macro(ideal_params())
+    centre = {code: macro.centre_hz(code) for code in (0, 15, 31)}
+    low, high = macro.reach_from_balance_khz(15, law_log(15))
+    assert [low, high] == pytest.approx(sorted([(centre[0] - centre[15]) / 1e3, (centre[31] - centre[15]) / 1e3]),
+                                        rel=1e-9)
+
+
+@pytest.mark.parametrize("shift", [0.01, -0.01])
+def test_reach_moves_with_the_balance_in_proportion(shift):
+    # The balance a tenth of a code off the chosen code: each end's reach is
+    # the chosen code's shift, scaled by its distance in ln(R3) from the balance.
+    macro = Macro(ideal_params())
+    centre = {code: macro.centre_hz(code) for code in (0, 15, 31)}
+    balance = law_log(15) + shift
+    expected = sorted((centre[end] - centre[15]) / 1e3 * (law_log(end) - balance) / (law_log(end) - law_log(15))
+                      for end in (0, 31))
+    assert list(macro.reach_from_balance_khz(15, balance)) == pytest.approx(expected, rel=1e-9)
+    assert list(macro.reach_from_balance_khz(15, balance)) != pytest.approx(
+        list(macro.reach_from_balance_khz(15, law_log(15))), rel=1e-3)
+
+
+def test_reach_of_a_die_pinned_at_code_0_takes_the_other_end_slope():
+    macro = Macro(ideal_params(balance_code=3))
+    per_neper = (macro.centre_hz(31) - macro.centre_hz(0)) / (law_log(31) - law_log(0))
+    balance = law_log(0) + 0.02
+    low, high = macro.reach_from_balance_khz(0, balance)
+    expected = sorted([per_neper * (law_log(0) - balance) / 1e3, per_neper * (law_log(31) - balance) / 1e3])
+    assert [low, high] == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("balance", [math.nan, math.inf, "0.1", None])
+def test_garbled_balance_fails(balance):
+    with pytest.raises(ModelError):
+        Macro(ideal_params()).reach_from_balance_khz(15, balance)
+
+
+def test_off_centre_thd_is_read_either_side_of_the_trimmed_centre():
+    macro = Macro(ideal_params())
+    found = model.off_centre_thd(macro, 15, 5e3)
+    centre = macro.centre_hz(15)
+    above = thd_pct(macro.audio(15, 0.031, deviation_hz=75e3, carrier_hz=centre + 5e3))
+    below = thd_pct(macro.audio(15, 0.031, deviation_hz=75e3, carrier_hz=centre - 5e3))
+    assert found["thd_above_pct"] == pytest.approx(above, rel=1e-12)
+    assert found["thd_below_pct"] == pytest.approx(below, rel=1e-12)
+    assert above != pytest.approx(below, rel=1e-3)
+    assert found["thd_off_centre_pct"] == max(above, below)
+    assert found["trimmed_centre_khz"] == pytest.approx((centre - model.CENTRE_HZ) / 1e3, abs=1e-9)
+    assert found["thd_off_centre_pct"] > thd_pct(macro.audio(15, 0.031, deviation_hz=75e3))
+
+
+# ------------------------------------------------------------------------------
+# Bridge delay, AM-to-PM and the limiter's noise
+# ------------------------------------------------------------------------------
+
+def hand_group_delay(code=15, params=None, resonator=LOSSLESS):
+    """d(phase)/d(omega) of pi - 2 atan(X / R3) at the centre.
+
+    X = -1 / B with B = w C0 - 1 / (w Lm - 1 / (w Cm)), so X' = B' / B^2."""
+    params = params or ideal_params()
+    omega = 2 * np.pi * model.CENTRE_HZ
+    motional = omega * resonator.lm - 1 / (omega * resonator.cm)
+    susceptance = omega * resonator.c0 - 1 / motional
+    slope = (resonator.c0 + (resonator.lm + 1 / (omega ** 2 * resonator.cm)) / motional ** 2) / susceptance ** 2
+    r3 = params.bridge.r3[code]
+    return -2 * slope * r3 / (r3 ** 2 + (-1 / susceptance) ** 2)
+
+
+@pytest.mark.parametrize("code", [0, 15, 31])
+def test_group_delay_of_the_ideal_bridge_is_the_hand_value(code):
+    tau = hand_group_delay(code)
+
+    assert Macro(ideal_params()).group_delay(code) == pytest.approx(tau, rel=1e-4)
+    assert -1.3e-6 < tau < -1.2e-6
+
+
+def test_limiter_noise_reaches_the_output_through_the_bridge_delay():
+    # The limiter's stage has a gain of 1000 at the carrier (1e-12 out over
+    # 1e-18 in), so a 10 mV source crosses at 10 w V/s and (w / slew)^2 is
+    # 1e-2. Its phase noise is common to both ports and reaches them as
+    # 2 pi f tau times itself, which over a flat band integrates to
+    # (2 pi tau)^2 (f2^3 - f1^3) / 3.
+    macro = Macro(ideal_params())
+    phase = 2 * 1e-2 * (5e-12 + 135e-18)
+    low, high = model.AUDIO_BAND_HZ
+    conversion = (2 * np.pi * hand_group_delay()) ** 2 * (high ** 3 - low ** 3) / 3
+
+    budget = model.noise_budget(macro, 15, 0.010)
+    assert budget.limiter == pytest.approx((0.75 * GAIN) ** 2 * phase * conversion, rel=1e-3)
+
+
+@pytest.mark.parametrize("am_to_pm", [0.2, -0.2])
+def test_rf_port_am_to_pm_turns_with_the_port_amplitude(am_to_pm):
+    params = ideal_params()
+    params = replace(params, comparator=replace(params.comparator, port_ratio=0.8, rf_delay_per_neper=am_to_pm))
+    ratio = np.array([1.6 * np.exp(1.2j), 0.4 * np.exp(1.2j), 0.8 * np.exp(1.7j)])
+
+    expected = np.array([1.2, 1.2, 1.7]) + am_to_pm * np.log([2.0, 0.5, 1.0])
+    assert Macro(params).port_phase(ratio) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("am_to_pm", [0.05, -0.05])
+def test_limiter_am_to_pm_turns_am_into_a_known_tone(am_to_pm):
+    # A flat top whose phase moves am_to_pm a neper. 30% AM gives it a phase
+    # of am_to_pm ln(1 + 0.3 cos), whose fundamental is 2 r am_to_pm cos with
+    # r = (1 - sqrt(1 - 0.09)) / 0.3. The bridge turns the rate of that phase
+    # into port phase through tau, so the tone at the output is
+    # -0.75 GAIN tau 2 r am_to_pm w_a sin.
+    params = ideal_params()
+    levels = params.limiter.input_v
+    params = replace(params, limiter=replace(params.limiter, top_rad=am_to_pm * np.log(levels / 0.010)))
+    r = (1 - math.sqrt(1 - 0.09)) / 0.3
+    sine = -0.75 * GAIN * hand_group_delay() * 2 * r * am_to_pm * 2 * np.pi * model.TONE_HZ
+
+    line = 2 * np.fft.rfft(Macro(params).audio(15, 0.010, am_depth=0.3))[1] / POINTS
+    assert -line.imag == pytest.approx(sine, rel=1e-3)
+    assert abs(line.real) < 0.01 * abs(sine)
+
+
+# ------------------------------------------------------------------------------
+# Parameters from a block record
+# ------------------------------------------------------------------------------
+
+# Comparator steps as blocks.COMPARATOR_STEPS runs them: eleven at full
+# scale from 30 to 150 deg, then 114, 90 and 66 deg at 0.7. The 90 deg steps
+# (5 and 12) set the port ratio and the RF port's AM-to-PM, and every other
+# step holds other port levels and delays. Each test sets the RF delay of step 12.
+RF_IN_V    = [6.40e-3, 6.35e-3, 6.30e-3, 6.25e-3, 6.20e-3, 6.10e-3, 6.05e-3, 6.00e-3, 5.95e-3, 5.90e-3,
+              5.85e-3, 4.20e-3, 4.27e-3, 4.35e-3]
+LO_IN_V    = [6.60e-3, 6.62e-3, 6.64e-3, 6.66e-3, 6.68e-3, 6.70e-3, 6.72e-3, 6.74e-3, 6.76e-3, 6.78e-3,
+              6.80e-3, 4.66e-3, 4.69e-3, 4.72e-3]
+RF_DELAY   = [-0.90, -0.89, -0.88, -0.87, -0.87, -0.86, -0.85, -0.85, -0.84, -0.83, -0.82, -0.78, None, -0.95]
+TOP_V      = [0.0131, 0.0136, 0.0140, 0.0143, 0.0145, 0.0146, 0.0147, 0.0148, 0.0149, 0.0150]
+
+
+def block_record(rf_delay_low):
+    levels = np.array(blocks.LEVELS_V) * 0.9998
+    phi = np.radians([phi for phi, _ in blocks.COMPARATOR_STEPS])
+    scale = np.array([size for _, size in blocks.COMPARATOR_STEPS])
+    steps = scale.size
+    delta = phi + 0.02
+    rf_delay = np.array([rf_delay_low if value is None else value for value in RF_DELAY])
+    freq = np.logspace(1, 9.5, 171)
+    return blocks.Blocks(
+        input_v=levels, output_v=np.full(levels.size, 0.375), output_rad=np.full(levels.size, -1.5),
+        top_v=np.array(TOP_V), top_rad=0.04 * np.log(levels / 0.01), slew_v_per_s=2.3e7,
+        r_arm_ohm=10.4e3, r3_ohm=np.linspace(1360, 910, 32), ratio_shorted=-0.97 + 0.03j, ratio_open=0.99 - 0.05j,
+        ratio_freq_hz=np.array(blocks.BRIDGE_HZ), ratio_shorted_sweep=np.zeros(3), ratio_open_sweep=np.zeros(3),
+        y_res_s=9.1e-4 + 2.8e-5j, phi_set_rad=phi, scale=scale, delta_rad=delta,
+        lo_in_v=np.array(LO_IN_V), rf_in_v=np.array(RF_IN_V), gilbert_v=-0.3 * np.cos(delta) * scale,
+        audio_v=np.zeros(steps), lo_out_v=np.full(steps, 0.39), rf_out_v=np.full(steps, 0.38),
+        lo_delay_rad=np.full(steps, -0.84), rf_delay_rad=rf_delay, lo_slew_v_per_s=3.1e7,
+        rf_slew_v_per_s=2.9e7, gilbert_cm_v=1.6, freq_hz=freq, lo_v2_per_hz=np.full(freq.size, 4e-12),
+        rf_v2_per_hz=np.full(freq.size, 1e-12), lo_in_v2_per_hz=np.full(freq.size, 1e-15),
+        rf_in_v2_per_hz=np.full(freq.size, 1e-15), limiter_freq_hz=freq, limiter_v2_per_hz=np.full(freq.size, 1e-10),
+        limiter_in_v2_per_hz=np.full(freq.size, 1e-16), input_v2_per_hz=5.2e-16, audio_freq_hz=freq,
+        audio_v2_per_hz=np.full(freq.size, 1.7e-12), poly_noise_ratio=1.0, buffer_freq_hz=freq,
+        buffer_response=np.full(freq.size, -0.675 + 0j), dc_in_v=np.linspace(-0.37, 0.37, 81),
+        dc_out_v=np.linspace(0.25, -0.25, 81))
+
+
+def test_from_blocks_drives_the_comparator_at_the_nominal_top():
+    params = model.from_blocks(block_record(-0.80), LOSSLESS)
+
+    assert params.comparator.drive_v == 0.0145
+    assert params.limiter.top_v == pytest.approx(TOP_V)
+    assert params.limiter.top_rad == pytest.approx(0.04 * np.log(np.array(blocks.LEVELS_V) * 0.9998 / 0.01))
+
+
+def test_from_blocks_port_ratio_is_rf_over_lo_at_quadrature():
+    params = model.from_blocks(block_record(-0.80), LOSSLESS)
+
+    assert params.comparator.port_ratio == pytest.approx(6.10 / 6.70, rel=1e-12)
+    assert params.comparator.low_scale == 0.7
+    assert params.comparator.delta_rad == pytest.approx(np.radians(range(30, 151, 12)) + 0.02)
+    assert params.comparator.low_delta_rad == pytest.approx(np.radians([66, 90, 114]) + 0.02)
+
+
+@pytest.mark.parametrize("rf_delay_low, am_to_pm", [(-0.80, 0.06 / math.log(0.7)), (-0.92, -0.06 / math.log(0.7))],
+                         ids=["less_delay_at_low_scale", "more_delay_at_low_scale"])
+def test_from_blocks_rf_am_to_pm_in_both_signs(rf_delay_low, am_to_pm):
+    # 4.27 mV at 0.7 scale against 6.10 mV at full scale is a step of ln 0.7.
+    params = model.from_blocks(block_record(rf_delay_low), LOSSLESS)
+
+    assert params.comparator.rf_delay_per_neper == pytest.approx(am_to_pm, rel=1e-9)
+    assert (params.comparator.rf_delay_per_neper > 0) == (rf_delay_low < -0.86)
+
+
+def test_from_blocks_keeps_the_buffer_static_transfer():
+    params = model.from_blocks(block_record(-0.80), LOSSLESS)
+
+    assert params.buffer.static_in_v == pytest.approx(np.linspace(-0.37, 0.37, 81))
+    assert params.buffer.static_out_v == pytest.approx(np.linspace(0.25, -0.25, 81))

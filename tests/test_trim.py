@@ -153,3 +153,24 @@ def test_unconfirmed_search_picks_the_same_code(target):
     assert short.code == full.code and short.pinned == full.pinned
     assert plain.calls == [15, 23]
     assert short.residual is None
+
+
+# ------------------------------------------------------------------------------
+# Balance handed on from the search
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("target", [4.3, 15.0, 26.6, -3.0, 35.0])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_search_hands_on_the_balance_of_a_straight_plant(target, sign):
+    for confirm in (True, False):
+        found = search(Plant(sign, target), confirm=confirm)
+        assert found.balance_log == pytest.approx(math.log(law(target)), rel=1e-12, abs=1e-12)
+
+
+def test_balance_is_the_secant_zero_of_a_curved_plant():
+    plant = Plant(-1, 20.0, curvature=0.05)
+    found = search(plant)
+    first, second = plant.error(15), plant.error(23)
+    slope = (second - first) / (math.log(law(23)) - math.log(law(15)))
+    assert found.balance_log == pytest.approx(math.log(law(15)) - first / slope, rel=1e-12)
+    assert found.balance_log != pytest.approx(math.log(law(20.0)), rel=1e-3)

@@ -111,7 +111,7 @@ def drive_at(probes, freq_hz):
     return drive.Drive(freq_hz=freq_hz,
                        top=probes["top"][1], top_h2=probes["top"][2], top_h3=probes["top"][3],
                        gate=probes["gate"][1], gate_h3=probes["gate"][3],
-                       port_in=probes["lo_in"][1],
+                       lo_in=probes["lo_in"][1], rf_in=probes["rf_in"][1],
                        port_lo=probes["lo_q"]["peak"], port_rf=probes["rf_q"]["peak"])
 
 
@@ -157,6 +157,8 @@ def sweep():
     for item in drives:
         khz = f"{item.freq_hz / 1e3:.0f}khz"
         say(f"top_h3_{khz}_pct", 100 * item.top_h3 / item.top)
+        say(f"lo_in_{khz}_mv", item.lo_in * 1e3)
+        say(f"rf_in_{khz}_mv", item.rf_in * 1e3)
         say(f"port_lo_{khz}_mv", item.port_lo * 1e3)
         say(f"port_rf_{khz}_mv", item.port_rf * 1e3)
     for name, value in drive.worst(drives, corner.temp).items():
@@ -202,8 +204,9 @@ def centre():
 # Model bench
 # ------------------------------------------------------------------------------
 
-SLOPE_HZ     = [macro.CENTRE_HZ - SLOPE_STEP_HZ, macro.CENTRE_HZ + SLOPE_STEP_HZ]
-CURVE_LEVELS = [0.002, 0.003, 0.005, 0.007, 0.010, 0.020, 0.031, 0.050, 0.100]
+SLOPE_HZ      = [macro.CENTRE_HZ - SLOPE_STEP_HZ, macro.CENTRE_HZ + SLOPE_STEP_HZ]
+OFF_CENTRE_HZ = 5e3
+CURVE_LEVELS  = [0.002, 0.003, 0.005, 0.007, 0.010, 0.020, 0.031, 0.050, 0.100]
 
 
 def model_bench():
@@ -211,8 +214,13 @@ def model_bench():
     from nq import blocks, model
 
     header, netlist, folder, corner = environment()
-    found = blocks.simulate(header, netlist, folder, corner)
-    params = model.from_blocks(found)
+
+    # The product's trim: the same search at 27 C and 1.8 V on this corner's
+    # process and passives. The model is read at the code that it chooses;
+    # its residual is not read, so the confirmation run is left out.
+    found = trim.search(TrimRuns(header, netlist, folder, corner), confirm=False)
+
+    params = model.from_blocks(blocks.simulate(header, netlist, folder, corner))
     macro_model = model.Macro(params)
 
     # The transistor slope comes from its own whole-macro staircase of two
@@ -222,16 +230,19 @@ def model_bench():
     transistor = measure.secant_v_per_khz(SLOPE_HZ, run.volts)
     predicted = measure.secant_v_per_khz(SLOPE_HZ, macro_model.static_output(SLOPE_HZ, model.NOMINAL_CODE))
 
-    figures = model.figures(macro_model)
+    figures = model.figures(macro_model, found.code)
     say("thd_pct", figures.thd_pct)
+    for name, value in model.off_centre_thd(macro_model, found.code, OFF_CENTRE_HZ).items():
+        say(name, value)
     say("am_rejection_db", figures.am_rejection_db)
     say("am_rejection_offset_db", figures.am_rejection_offset_db)
     say("snr_db", figures.snr_db)
     say("slope_error_pct", model.slope_error_pct(predicted, transistor))
     say("model_slope_mv_per_khz", predicted * 1e3)
     say("transistor_slope_mv_per_khz", transistor * 1e3)
-    say("model_trim_code", figures.code)
-    reach = macro_model.trim_reach_khz()
+    say_trim(found)
+    say("model_best_code", macro_model.trim_code())
+    reach = macro_model.reach_from_balance_khz(found.code, found.balance_log)
     say("trim_reach_low_khz", reach[0])
     say("trim_reach_high_khz", reach[1])
     for name, value in vars(figures.noise).items():

@@ -278,7 +278,7 @@ def limiter_circuit(conditions, source):
         *source,
         f"rsrc   src  if_in  {SOURCE_OHM}",
         "xlim   vdd 0 if_in vbn_lim lim_p lim_n  nq_limiter",
-        "xfol   vdd 0 lim_p vbn top  nq_follower",
+        "xfol   vdd 0 lim_p lim_n vbn top  nq_follower",
         *line_sources(CODE, conditions.vdd),
         CORE,
         "xres   res 0 bvd_resonator",

@@ -20,7 +20,8 @@ class Drive:
     top_h3: float
     gate: float
     gate_h3: float
-    port_in: float
+    lo_in: float
+    rf_in: float
     port_lo: float
     port_rf: float
 
@@ -38,13 +39,15 @@ def _checked(drives):
         raise MeasurementError("no drive levels were read")
     for drive in drives:
         values = [drive.top, drive.top_h2, drive.top_h3, drive.gate, drive.gate_h3,
-                  drive.port_in, drive.port_lo, drive.port_rf]
+                  drive.lo_in, drive.rf_in, drive.port_lo, drive.port_rf]
         if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
             raise MeasurementError(f"drive levels at {drive.freq_hz:g} Hz hold a value that is not finite")
         if drive.top <= 0 or drive.gate <= 0:
             raise MeasurementError(f"no fundamental at the top or the gate at {drive.freq_hz:g} Hz")
         if drive.port_lo < 0 or drive.port_rf < 0:
             raise MeasurementError(f"a port level at {drive.freq_hz:g} Hz is negative")
+        if drive.lo_in <= 0 or drive.rf_in <= 0:
+            raise MeasurementError(f"no fundamental at a port input at {drive.freq_hz:g} Hz")
     return drives
 
 
@@ -57,6 +60,7 @@ def worst(drives, temp_c):
     second = max(drives, key=lambda drive: drive.top_h2 / drive.top)
     gate = max(drives, key=lambda drive: drive.gate_h3 / drive.gate)
     port = min(drives, key=lambda drive: min(drive.port_lo, drive.port_rf))
+    feed = min(drives, key=lambda drive: min(drive.lo_in, drive.rf_in))
     smallest = min(drives, key=lambda drive: drive.top)
     return {
         "top_h3_pct":       100 * harmonic.top_h3 / harmonic.top,
@@ -64,7 +68,9 @@ def worst(drives, temp_c):
         "top_h2_pct":       100 * second.top_h2 / second.top,
         "gate_h3_pct":      100 * gate.gate_h3 / gate.gate,
         "top_mv":           1e3 * smallest.top,
-        "port_in_mv":       1e3 * min(drive.port_in for drive in drives),
+        "port_in_mv":       1e3 * min(feed.lo_in, feed.rf_in),
+        "port_in_at_khz":   feed.freq_hz / 1e3,
+        "port_in_side_rf":  int(feed.rf_in < feed.lo_in),
         "port_margin":      min(port.port_lo, port.port_rf) / thermal,
         "port_margin_at_khz": port.freq_hz / 1e3,
         "port_side_rf":     int(port.port_rf < port.port_lo),

@@ -42,6 +42,8 @@ PROBE_NODES = {
     "top":   "xdut.top",
     "lo_p":  "xdut.xcore.lo_p",
     "lo_n":  "xdut.xcore.lo_n",
+    "rf_p":  "xdut.xcore.rf_p",
+    "rf_n":  "xdut.xcore.rf_n",
     "gate":  "xdut.xfol.gate",
     "lo_qp": "xdut.xcore.lo_qp",
     "lo_qn": "xdut.xcore.lo_qn",
@@ -231,8 +233,9 @@ def read_probes(path, freq_hz, end):
     columns["lo_q"] = columns["lo_qp"] - columns["lo_qn"]
     columns["rf_q"] = columns["rf_qp"] - columns["rf_qn"]
     columns["lo_in"] = columns["lo_p"] - columns["lo_n"]
+    columns["rf_in"] = columns["rf_p"] - columns["rf_n"]
     found = {}
-    for name in ("top", "gate", "lo_in", "lo_q", "rf_q"):
+    for name in ("top", "gate", "lo_in", "rf_in", "lo_q", "rf_q"):
         found[name] = harmonics(time[keep], columns[name][keep], freq_hz, cycles=20)
         found[name]["peak"] = float(np.ptp(columns[name][keep])) / 2
     return found

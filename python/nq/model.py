@@ -11,7 +11,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline, PchipInterpolator
 from scipy.optimize import brentq
 
-from nq import measure
+from nq import measure, trim
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -364,6 +364,26 @@ class Macro:
         ends = [self.centre_hz(code, input_v) for code in (0, CODES - 1)]
         return (min(ends) - CENTRE_HZ) / 1e3, (max(ends) - CENTRE_HZ) / 1e3
 
+    def reach_from_balance_khz(self, code, balance_log, input_v=NOMINAL_INPUT):
+        """Trim reach of a die trimmed elsewhere: the centre shift from its balance to each end code.
+
+        balance_log is ln(R3 / R3n) where that die's own trim found zero
+        output, on the trim law, and code the code that it chose. The shift
+        per neper of R3 is the model's, between the chosen code and each end;
+        a die pinned at an end takes the other end's."""
+        if not (isinstance(balance_log, float) and math.isfinite(balance_log)):
+            raise ModelError(f"balance {balance_log!r} is not a finite number")
+        chosen = self.centre_hz(code, input_v)
+        ends = (0, CODES - 1)
+        per_neper = {end: (self.centre_hz(end, input_v) - chosen)
+                     / (math.log(trim.r3_ratio(end)) - math.log(trim.r3_ratio(code)))
+                     for end in ends if end != code}
+        reach = []
+        for end in ends:
+            slope = per_neper[end] if end in per_neper else next(iter(per_neper.values()))
+            reach.append(slope * (math.log(trim.r3_ratio(end)) - balance_log) / 1e3)
+        return min(reach), max(reach)
+
     def group_delay(self, code):
         """d(port phase)/d(omega) at the centre, the bridge's discriminator constant."""
         step = 1e3
@@ -590,6 +610,17 @@ def figures(macro, code=None):
     budget = noise_budget(macro, code)
     slope = macro.slope_v_per_khz(CENTRE_HZ + np.array([-25e3, 0, 25e3]), code)
     return Figures(code, thd, rejection, rejection_offset, snr_db(signal, budget.total), budget, slope)
+
+
+def off_centre_thd(macro, code, offset_hz):
+    """THD at 31 mV, 75 kHz and 1 kHz with the carrier offset_hz either side of the trimmed centre."""
+    centre = macro.centre_hz(code)
+    found = {}
+    for name, carrier in (("above", centre + offset_hz), ("below", centre - offset_hz)):
+        found[f"thd_{name}_pct"] = thd_pct(macro.audio(code, 0.031, deviation_hz=75e3, carrier_hz=carrier))
+    found["thd_off_centre_pct"] = max(found.values())
+    found["trimmed_centre_khz"] = (centre - CENTRE_HZ) / 1e3
+    return found
 
 
 def curves(macro, code, levels_v):

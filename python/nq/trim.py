@@ -23,6 +23,7 @@ class TrimResult:
     residual: float | None
     pinned: str
     runs: tuple
+    balance_log: float = math.nan   # ln(R3 / R3n) where the secant crosses zero
 
 
 def r3_ratio(code):
@@ -73,6 +74,6 @@ def search(measure, first=NOMINAL, second=SECOND, confirm=True):
     # confirmation run
     # Left out where nothing reads the residual; the code is the same.
     if not confirm:
-        return TrimResult(code, None, pinned, tuple(runs))
+        return TrimResult(code, None, pinned, tuple(runs), zero_log)
     error = _measure(measure, code, runs)
-    return TrimResult(code, error, pinned, tuple(runs))
+    return TrimResult(code, error, pinned, tuple(runs), zero_log)
