@@ -194,7 +194,89 @@ one whole-macro waveform. The findings and their covers are listed below.
      - rows limiting_2mv, buffer_phase_margin, centre_error and
        supply_current; the crossing run of README.md, section 4
 
-5. Checked and found sound
+5. Findings of the review of the built specification
+====================================================
+
+The macro that met every binding row was reviewed again, from a
+fresh-clone CI run, its netlists, benches, layout script and model, and
+its second phase was reviewed as a plan before it was built. The findings
+that the push-pull drive and the model's trim answer are listed below.
+Figures in the fixes come from the runs named in doc/failures.rst,
+sections 1.15 to 1.19, and from README.md, section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 17
+     - The model judged THD and AM rejection at its own best code for each
+       corner's supply and temperature, not at the code that the one trim
+       at 27 C and 1.8 V gives the product. At the fast corner THD moved
+       from 1.90% to 2.10% between the two codes.
+     - medium
+     - The model bench runs the same three-run search at 27 C and 1.8 V on
+       its corner's process and passives and reads THD and AM rejection at
+       that code. It also prints THD with the carrier 5 kHz either side of
+       the trimmed centre, and computes the trim's reach from the search's
+       balance at 27 C and 1.8 V.
+     - rows thd and am_rejection; model bench figures thd_above_pct,
+       thd_below_pct, trim_code and trim_reach_low_khz; tests/test_model.py
+       (code hand-over, reach from the balance, off-centre THD) and
+       tests/test_trim.py (balance handed on by the search)
+   * - 18
+     - Eight one-line changes to the model's parameter extraction, among
+       them both signs of AM-to-PM and the drive level read from the wrong
+       step, left every test passing.
+     - medium
+     - Known-answer tests of the limiter, comparator and buffer readers on
+       synthetic waveform files, of from_blocks on a synthetic record with
+       AM-to-PM in both signs, and of the limiter noise term and the group
+       delay against hand values. Each of the eight changes, run on a copy,
+       fails at least one of them.
+     - tests/test_model.py, tests/test_blocks.py, tests/cases/blocks/readback
+   * - 19
+     - Comments gave currents from runs without the sign-off tool's
+       settings: the follower at 60 uA where the sign-off simulated 50 uA,
+       limiter tails of 16 uA where it simulated 12.8 uA.
+     - low
+     - The sink is now sixty-two reference fingers and carries 60 uA in the
+       sign-off's runs, which the follower carries too. Every current,
+       swing and gain in the cells' comments was restated from a whole-macro
+       run at tt under the tool's settings.
+     - row supply_current; the sweep bench's printed port inputs
+   * - 20
+     - The crossing of slow transistors at 70 C and 1.62 V with passives
+       low, which holds the tightest port margin, was never run.
+     - medium
+     - The crossing joins make crossings with six mismatch samples on every
+       row.
+     - make crossings, recorded in README.md, section 4
+   * - 21
+     - The bridge drive lost 26 dB between the limiter and the port
+       amplifiers, so the model's S/N was 40.5 to 42.3 dB against 50 dB.
+     - high, for the stretch row
+     - Push-pull drive (finding 25), NMOS-gate ladder shunts, the last
+       limiter stage's swing raised, and the top shunt and the sink's IF
+       current returned to vdd.
+     - row snr at every corner; row port_input
+   * - 25
+     - A class-A follower held within half its bias gives about 33 mV at
+       the band edge, and 20 mV of port input would give only 48.9 dB.
+     - high
+     - The sink's gate is driven in antiphase from lim_n through a ladder
+       like the follower's. The undegenerated sink of the first cut
+       distorted, the first ladders could not give both the level and the
+       harmonic over the corners, and the sink's current in the vss return
+       made the chain oscillate (doc/failures.rst, 1.15 to 1.18).
+     - rows snr, port_input, top_harmonic, port_level, quiet_input and
+       quiet_input_slow; make noisecheck, recorded in README.md, section 4
+
+6. Checked and found sound
 ==========================
 
 The review also recomputed the limiter gain, the 2 mV limiting margin, the

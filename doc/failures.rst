@@ -297,6 +297,23 @@ model reads the Gilbert output only, and takes the buffer from its own
 block runs (a DC sweep and an AC run against the voltage at its pins), so
 the comparator run stays short.
 
+2.7 Third harmonic at the crossings
+-----------------------------------
+
+The crossing run on commit 53a6fbd (make crossings, README.md, section 4)
+met every binding row at every crossing, and port_level and port_input
+with mismatch at ss, 70 C and 1.62 V with passives low, but the top's
+third harmonic read 2.20% at ss, -20 C, 1.62 V with passives low and
+2.02% on one of six mismatch samples at ss and 70 C. The NMOS-gate shunts
+follow the transistors' corner and the ladder resistors the passives', so
+where the crossings set the two against each other the ladders' poles move
+by about 18%, as the MIM shunts did at the main corners (section 1.17).
+The same run read the lesser port input at 20.6 mV at ff with passives
+high, so a larger top shunt or a fourth section, which would take the
+harmonic under 2% there, would take that input under the 20 mV row. The
+discriminator's linearity, which the harmonic row stands for, stayed
+within 1.8% at every crossing. Both rows are listed in signoff/pending.
+
 3. Run time
 ===========
 

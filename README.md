@@ -7,20 +7,22 @@ recovered audio around a mid-supply reference. It draws at most 270 uA from
 1.8 V, limits fully at 2 mV peak, and runs from 1.62 to 1.98 V and from
 -20 to 70 C.
 
-A five-stage capacitor-coupled limiter drives a class-A source follower
-through a low-pass ladder. The follower drives a resistor bridge: R1 = R2
-form one arm, and the trimmed R3 with an off-chip ceramic resonator forms
-the other. Where the resonator's reactance equals R3, tap B minus tap A
-lies at 90 degrees to the top minus tap A. Two identical port amplifiers
-re-limit those two differences, a Gilbert cell compares their phase, and an
-OTA buffer low-pass filters the product into audio. The bridge, the trim
-array, both port amplifiers and the Gilbert cell form one drawn cell,
-nq_core, which every whole-macro bench simulates from its extracted
-netlist.
+A five-stage capacitor-coupled limiter drives a push-pull source follower
+through two RC ladders, one from each limiter output. The follower's gate
+is fed from lim_p's ladder and the 60 uA sink's gate from lim_n's, in
+antiphase. The follower drives a resistor bridge: R1 = R2 form one arm, and the trimmed
+R3 with an off-chip ceramic resonator forms the other. Where the
+resonator's reactance equals R3, tap B minus tap A lies at 90 degrees to
+the top minus tap A. Two identical port amplifiers re-limit those two
+differences, a Gilbert cell compares their phase, and an OTA buffer
+low-pass filters the product into audio. The bridge, the trim array, both
+port amplifiers and the Gilbert cell form one drawn cell, nq_core, which
+every whole-macro bench simulates from its extracted netlist.
 
 ```
- if_in -C-[ limiter, 5 NMOS pairs ]- lim_p -[ RC ladder ]-[ follower 60 uA ]-Cd-+- top -R1- tapA -R2- vss
-                                                                                  +-[ R3 trim ]- res -resonator- board
+ if_in -C-[ limiter, 5 NMOS pairs ]- lim_p -[ RC ladder ]-C- follower gate -+
+                                     lim_n -[ RC ladder ]-C- sink gate -----+-[ push-pull, 60 uA ]-Cd-+- top -R1- tapA -R2- vss
+                                                                                                      +-[ R3 trim ]- res -resonator- board
    top - tapA  -Cc-[ port amplifier ]-> quad gates      -+
    res - tapA  -Cc-[ port amplifier ]-> lower pair      -+-[ Gilbert cell ]-[ RC, OTA buffer ]- audio, audio_ref
  code[4:0] -[ trim decoder ]- 7 thermometer + 2 binary lines -> R3 trim
@@ -139,6 +141,7 @@ targets are listed below.
 | make settling | the sweep bench at every corner as in CI and with steps three times as long, and their comparison |
 | make crossings | each block's shortest bench at the crossings of the specification's ranges (signoff/macro/crossings.toml) |
 | make picture | writes doc/nq_core.png from the drawn core (layout/render.py) |
+| make noisecheck | the model's port noise against whole-macro transients at tt with seeded noise at both port inputs (signoff/macro/noisecheck.toml, python/nq/noisecheck.py), in build/noisecheck |
 
 The production trim is `python3 -m nq.production`, run from a file of
 measured outputs or under signoff from the whole-macro simulation
@@ -214,8 +217,10 @@ pins and the board's decoupling, with the IF source and the resonator
 returned to the board ground. The quiet bench holds this case at typical
 and, with mismatch, at the slow corner. Its input is terminated in 1 kOhm
 and kicked by a 10 uV step at 0.5 us, and the limiter output is read from
-6 to 8 us. Hand runs of the same bench at tt with 1 nH gave 0.0098 mV at
-10 Ohm and 31 mV at 30 Ohm, far over the row's 1 mV.
+6 to 8 us. Hand runs of the same bench at tt with 1 nH, on the cells of
+commit 53a6fbd, gave 0.0017 mV at 10 Ohm and 0.090 mV at 30 Ohm. The
+push-pull drive returns its IF currents to vdd (doc/failures.rst, section
+1.18), because the limiter input is referred to vss.
 
 ## 6. Drawn core
 
