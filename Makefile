@@ -100,7 +100,7 @@ settling: venv decoder layout
 
 # Each block's shortest bench at the crossings of the specification's ranges.
 crossings: venv decoder layout
-	$(WITH_VENV) signoff run signoff/macro/crossings.toml
+	$(WITH_VENV) signoff run signoff/macro/crossings.toml -j 4
 
 # The trim decoder through the stock flow, outside sign-off, in build/decoder/flow.
 flow: venv

@@ -13,9 +13,10 @@ hard macro on SKY130 for the broadcast receiver of a wearable radio.
 
 neper-quad takes the IF after the ceramic filter and returns the recovered
 audio around a reference near the supply. A five-stage capacitor-coupled
-NMOS limiter drives a class-A source follower through an RC ladder that
-takes out the square wave's harmonics. The follower drives a resistor
-bridge. Two equal resistors, R1 and R2, form one arm, and the trimmed R3
+NMOS limiter drives a push-pull source follower through two RC ladders,
+one from each limiter output, that take out the square wave's harmonics.
+The follower's gate takes lim_p's ladder and its 60 uA sink's gate takes
+lim_n's, in antiphase. The follower drives a resistor bridge. Two equal resistors, R1 and R2, form one arm, and the trimmed R3
 with an off-chip ceramic resonator forms the other. Where the resonator's
 reactance equals R3, the difference between the bridge taps lies at 90
 degrees to the drive, and a frequency deviation turns it along a circle of
@@ -214,14 +215,14 @@ mismatch samples a corner, is the centre-error row of section 4.
 The IF input is a gate behind a coupling capacitor and 200 kOhm of bias, so
 its impedance at 10.7 MHz is high. The run `signoff sim
 signoff/macro/plots.toml input` (benches/input.sp, the limiter loaded by
-the follower, commit 0680934) gave the values below.
+the follower, on the cells of commit 53a6fbd) gave the values below.
 
 ======  =================  ===========  ============================
 Corner  Impedance (kOhm)   Angle (deg)  Parallel form
 ======  =================  ===========  ============================
-tt      173.9              -36.6        216.7 kOhm with 51 fF
-slow    185.2              -37.5        233.4 kOhm with 49 fF
-fast    162.3              -34.6        197.3 kOhm with 52 fF
+tt      174.2              -36.5        216.7 kOhm with 51 fF
+slow    185.6              -37.4        233.6 kOhm with 49 fF
+fast    162.4              -34.7        197.5 kOhm with 52 fF
 ======  =================  ===========  ============================
 
 The input does not terminate the ceramic filter, so the filter's own
@@ -239,8 +240,10 @@ pins and the board's decoupling, with the IF source and the resonator
 returned to the board ground. The quiet bench holds this case at typical
 and, with six mismatch samples, at the slow corner (section 4, limiter
 output with the input terminated and kicked). Hand runs of the same bench
-at tt with 1 nH gave 0.0098 mV at 10 Ohm and 31 mV at 30 Ohm, far over the
-row's 1 mV.
+at tt with 1 nH, on the cells of commit 53a6fbd, gave 0.0017 mV at 10 Ohm
+and 0.090 mV at 30 Ohm, against the row's 1 mV. The drive returns its IF
+currents to vdd, because the limiter input is referred to vss, so the vss
+pin's impedance matters more than vdd's.
 
 6.3 Resonator tolerance
 -----------------------
@@ -271,9 +274,9 @@ error at code 15 reached 15.0 kHz with mismatch (section 4).
 The curves below are written by python/nq/plots.py through `make plots`.
 The S-curve and the limiter's output come from whole-macro and limiter
 runs at the three corners (signoff/macro/plots.toml, code 15), made on the
-cells of commit 70825c2. The THD and S/N curves come from the model at tt
+cells of commit 53a6fbd. The THD and S/N curves come from the model at tt
 in the CI run of section 4, and the histogram from the Monte Carlo of
-section 5.2.
+section 5.2, which was made on the class-A drive and was not run again.
 
 The discriminator's S-curve over the band and beyond, at code 15 without
 trim, is shown first. The dotted lines mark 10.625 and 10.775 MHz.
@@ -308,13 +311,18 @@ doc/nq_core.png is written by `make picture`.
 9. Open items
 =============
 
-One row of the specification is not met. It is a stretch row, printed by
-every sign-off run and kept in signoff/pending.
+Every row of the specification is met. One project row is missed at two
+of the crossings that `make crossings` runs outside CI, and is kept in
+signoff/pending.
 
 =====================================  ========  ============================  ================================
 Row                                    Limit     Best figure                   Cause
 =====================================  ========  ============================  ================================
-S/N at 10 mV and 22.5 kHz deviation    >= 50 dB  42.3 dB (fast), worst 40.5    port amplifier inputs of 7.7 mV
-(model, noise estimated from .noise)                                           peak against their first pairs'
-                                                                               noise (doc/failures.rst, 4.3)
+Third harmonic at the bridge top       <= 2%     2.20% at ss, -20 C, 1.62 V,   the ladders' resistors take the
+(transistors, at the crossings)                  passives low; 2.02% at ss,    passive corner and their NMOS
+                                                 70 C, 1.62 V with mismatch    shunts the transistor corner
+                                                                               (doc/failures.rst, 2.7)
 =====================================  ========  ============================  ================================
+
+Linearity, which this row stands for, stays within 1.8% at every
+crossing.

@@ -409,17 +409,16 @@ output, which is still linear at 10 mV. The limiter's share fell from
 4.3 S/N short of its stretch row
 --------------------------------
 
-The model estimates 41.5 dB of S/N at tt, 40.5 dB at slow and 42.3 dB at
+The model estimated 41.5 dB of S/N at tt, 40.5 dB at slow and 42.3 dB at
 fast (model bench in .ci/run on commit 8d93432), against the stretch row's
-50 dB. The ports' jitter sets it: the port
-amplifiers' inputs are 7.7 mV peak at tt (5.8 mV at slow), where the plan
-expected 15 to 25 mV, because the bridge top carries 17 mV rather than 30
-to 50 mV, and their first pairs (10 um by 0.5 um at 4 uA a side) are the
-largest noise source. Each doubling of the port input level or halving of
-the first pair's noise voltage is worth 6 dB. The row is a stretch row and
-gates nothing. It stays listed in signoff/pending with its best figure,
-since raising either the top's level or the port pairs' current changes
-the drawn core and the supply budget.
+50 dB. The ports' jitter set it: the port amplifiers' inputs were 7.7 mV
+peak at tt (5.8 mV at slow), where the plan expected 15 to 25 mV, because
+the bridge top carried 17 mV rather than 30 to 50 mV, and their first
+pairs (10 um by 0.5 um at 3.4 uA a side) are the largest noise source.
+Each doubling of the port input level is worth 6 dB of the ports' share.
+The push-pull drive (sections 1.15 to 1.19) raised the lesser port input
+to 22 mV or more at every corner and band edge, and the row is now met at
+every corner with at least 1 dB to spare (README.md, section 1).
 
 4.4 Comparator range and the buffer fault
 -----------------------------------------
@@ -429,6 +428,38 @@ the planted buffer fault (tests/faults/buffer_feedback_decade.patch) the
 offset grows tenfold, the model trims the output to zero at code 9, and the
 75 kHz deviation then swings the port phase from 63 to 130 degrees, past
 the run's end, so the model stopped with an error instead of reading THD.
-The run now covers 30 to 150 degrees in eleven steps. A model bench at tt
-on a patched copy then read 30.4% THD, and in .ci/run on commit 0680934
-the fault read 27.0 to 41.4% over the corners.
+The run then covered 30 to 150 degrees in eleven steps. A model bench at
+tt on a patched copy read 30.4% THD, and in .ci/run on commit 0680934 the
+fault read 27.0 to 41.4% over the corners. Once the model also read THD
+5 kHz either side of the trimmed centre, the fault's port phase at the
+slow corner reached 143.7 degrees against the run's 142.0 (.ci/run on
+commit eac00de), and the bench stopped there, so the fault run had no
+value at that corner. The run now covers 18 to 162 degrees in thirteen
+steps.
+
+4.5 Transient check of the port noise
+-------------------------------------
+
+ngspice's devices are silent in transient, so the model's port terms were
+checked once against whole-macro transients at tt (make noisecheck,
+python/nq/noisecheck.py, on commit 53a6fbd). A seeded Gaussian source in
+series with each port amplifier's input coupling carries the amplifiers'
+input-referred density from their own .noise run (34.6 nV per root hertz
+at 10.7 MHz for both ports) up to 104 MHz, where their output density has
+fallen 30 dB, sampled every 4.8 ns. Five runs with the sources and one
+without, each 125 us after 9 us of start-up at 10 mV and 10.700 MHz at the
+searched code 17, were read as the output's mean density over 8 to 64 kHz,
+40 independent bins with a spread of 0.64 dB. The audio band itself is too
+narrow for records of this length, and the buffer's response over those
+bins lies 0.2 dB below its audio-band level. The transients gave 41.1 uV
+of port noise in the audio band and the model's LO and RF terms 39.0 uV
+together, 0.45 dB apart, within the 1 dB that the check allows. The
+quiet run's own floor was 1.2 uV. The check took 4,034 s of CPU and
+36 minutes on this machine with two runs at once.
+
+The density had to be placed where .noise refers it. The model's port
+terms refer their input noise to the bridge top, which drives both
+ports, and at the top it reads 65 and 69 nV per root hertz. Placed at
+each coupling instead, the top's figure would have injected 5.5 dB too
+much, so the check takes the density of a second .noise run with the
+series source as its input.

@@ -295,7 +295,7 @@ def test_comparator_sources_set_the_rf_port_phase():
     assert "btop   stop  0  v = 0.0145*v(size)*sin(" in text
     assert "bres   sres  0  v = 0.00725*v(size)*(sin(" in text
     phases = [phi for phi, _ in blocks.COMPARATOR_STEPS]
-    assert phases[:11] == list(range(30, 151, 12))
+    assert phases[:13] == list(range(18, 163, 12))
 
 
 def test_blocks_hold_every_field_once():
@@ -333,8 +333,8 @@ def test_summary_names_and_units():
     assert pairs["top_phase_2mv_deg"] == pytest.approx(math.degrees(2.3))
     assert pairs["noise_lo_nv_rthz"] == pytest.approx(2000)
     assert pairs["noise_input_nv_rthz"] == pytest.approx(math.sqrt(5.2e-16) * 1e9)
-    assert pairs["gilbert_138deg_mv"] == pytest.approx(found.gilbert_v[9] * 1e3)
-    assert pairs["gilbert_66deg_x0.7_mv"] == pytest.approx(found.gilbert_v[13] * 1e3)
+    assert pairs["gilbert_138deg_mv"] == pytest.approx(found.gilbert_v[blocks.COMPARATOR_STEPS.index((138, 1.0))] * 1e3)
+    assert pairs["gilbert_66deg_x0.7_mv"] == pytest.approx(found.gilbert_v[blocks.COMPARATOR_STEPS.index((66, 0.7))] * 1e3)
     assert pairs["buffer_gain_1khz"] == pytest.approx(0.675)
     assert pairs["buffer_out_low_v"] == -0.27
 

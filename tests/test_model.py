@@ -446,8 +446,8 @@ def test_limiter_am_to_pm_turns_am_into_a_known_tone(am_to_pm):
 # Parameters from a block record
 # ------------------------------------------------------------------------------
 
-# Comparator steps as blocks.COMPARATOR_STEPS runs them: eleven at full
-# scale from 30 to 150 deg, then 114, 90 and 66 deg at 0.7. The 90 deg steps
+# A comparator record of its own: eleven steps at full scale from 30 to
+# 150 deg, then 114, 90 and 66 deg at 0.7. The 90 deg steps
 # (5 and 12) set the port ratio and the RF port's AM-to-PM, and every other
 # step holds other port levels and delays. Each test sets the RF delay of step 12.
 RF_IN_V    = [6.40e-3, 6.35e-3, 6.30e-3, 6.25e-3, 6.20e-3, 6.10e-3, 6.05e-3, 6.00e-3, 5.95e-3, 5.90e-3,
@@ -460,8 +460,8 @@ TOP_V      = [0.0131, 0.0136, 0.0140, 0.0143, 0.0145, 0.0146, 0.0147, 0.0148, 0.
 
 def block_record(rf_delay_low):
     levels = np.array(blocks.LEVELS_V) * 0.9998
-    phi = np.radians([phi for phi, _ in blocks.COMPARATOR_STEPS])
-    scale = np.array([size for _, size in blocks.COMPARATOR_STEPS])
+    phi = np.radians(list(range(30, 151, 12)) + [114, 90, 66])
+    scale = np.array([1.0] * 11 + [0.7] * 3)
     steps = scale.size
     delta = phi + 0.02
     rf_delay = np.array([rf_delay_low if value is None else value for value in RF_DELAY])

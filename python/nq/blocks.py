@@ -41,8 +41,10 @@ SLEW_LEVEL_V  = 10e-3
 # off at slow) and serves as a check only. The buffer block gives the
 # buffer's own transfer. With no resonator in the deck, a 1 ns time step
 # moved gilbert_v by 0.14 mV and delta_rad by 7 urad against 0.5 ns at tt,
-# in half the CPU time.
-COMPARATOR_STEPS = [(90 + 12 * index, 1.0) for index in range(-5, 6)] + [(114, 0.7), (90, 0.7), (66, 0.7)]
+# in half the CPU time. The full-scale steps reach 18 and 162 degrees, so a
+# 75 kHz deviation 5 kHz off the trimmed centre stays inside the run even
+# where a large buffer offset moves the trimmed code.
+COMPARATOR_STEPS = [(90 + 12 * index, 1.0) for index in range(-6, 7)] + [(114, 0.7), (90, 0.7), (66, 0.7)]
 COMPARATOR_TIMES = [3.0e-6] + [1.5e-6] * (len(COMPARATOR_STEPS) - 1)
 COMPARATOR_MAX   = 1e-9
 SLEW_STEP        = (90, 1.0)

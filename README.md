@@ -186,29 +186,50 @@ allowed. The run was made on commit 2d54d99.
 | slow | 23 | 0.0389 |
 | fast | 7 | 0.0224 |
 
-The crossing run, `make crossings`, ran the limiter, buffer, quiet, sweep
-and centre benches without mismatch at four corners: slow_high (ss, -20 C,
+The crossing run, `make crossings` (`signoff run
+signoff/macro/crossings.toml -j 4`), ran the limiter, buffer, quiet, sweep
+and centre benches without mismatch at five corners: slow_high (ss, -20 C,
 1.98 V, passives high), fast_low (ff, 70 C, 1.62 V, passives low),
-slow_passives_low (ss, -20 C, 1.62 V, passives low) and fast_passives_high
-(ff, 70 C, 1.98 V, passives high), on commit 7800a01. Its table is copied
-below.
+slow_passives_low (ss, -20 C, 1.62 V, passives low), fast_passives_high
+(ff, 70 C, 1.98 V, passives high) and slow_hot (ss, 70 C, 1.62 V, passives
+low), and at slow_hot again with six fixed-seed mismatch samples, on
+commit 53a6fbd. Its table is copied below.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -0.87816 | dB | fast_low | -0.87816 | -0.064455 | met on the schematic |
+| Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -1.0583 | dB | slow_hot | -1.0583 | -0.067708 | met on the schematic |
 | Audio buffer phase margin | at least 55 | 92.78 | deg | slow_high | 92.78 | 96.101 | met on the schematic |
 | Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output | at least 1 | 1 |  | slow_high | 1 | 1 | met on the schematic |
-| Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span | at most 3 | 1.8335 | % | fast_low | 0.93946 | 1.8335 | met on the schematic |
-| Centre error after one trim at 27 C and 1.8 V, nominal devices | at most 15 | 4.4247 | kHz | slow_passives_low | 2.4223 | 4.4247 | met on the schematic |
-| Port amplifier output, peak differential, as a multiple of 2nUT | at least 3 | 3.3201 |  | fast_low | 3.3201 | 6.8467 | met on the schematic |
-| Third harmonic at the bridge top, share of the fundamental | at most 2 | 1.481 | % | slow_passives_low | 0.58008 | 1.481 | met on the schematic |
-| Limiter output, peak, with the input terminated and kicked, through a real supply | at most 1 | 0.014672 | mV | slow_high | 0.00039544 | 0.014672 | met on the schematic |
+| Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span | at most 3 | 1.7776 | % | fast_low | 1.1563 | 1.7776 | met on the schematic |
+| Centre error after one trim at 27 C and 1.8 V, nominal devices | at most 15 | 4.5303 | kHz | slow_passives_low | 2.2475 | 4.5303 | met on the schematic |
+| Port amplifier output, peak differential, as a multiple of 2nUT | at least 3 | 4.5724 |  | slow_hot | 4.5724 | 7.9649 | met on the schematic |
+| Port amplifier input, peak differential, the lesser of both ports | at least 20 | 20.635 | mV | fast_passives_high | 20.635 | 28.786 | met on the schematic |
+| Third harmonic at the bridge top, share of the fundamental | at most 2 | 2.2039 | % | slow_passives_low | 1.0976 | 2.2039 | missed on the schematic |
+| Limiter output, peak, with the input terminated and kicked, through a real supply | at most 1 | 0.011901 | mV | slow_high | 4.9811e-05 | 0.011901 | met on the schematic |
+| Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level, with mismatch | at least -3 | -1.5842 | dB | slow_hot sample 2 | -1.5842 | -0.87533 | met on the schematic |
+| Audio buffer phase margin, with mismatch | at least 55 | 95.925 | deg | slow_hot sample 2 | 95.925 | 96.053 | met on the schematic |
+| Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, with mismatch | at least 1 | 1 |  | slow_hot sample 1 | 1 | 1 | met on the schematic |
+| Discriminator DC output from a best-fit line, after trim, as a share of span, with mismatch | at most 3 | 1.7693 | % | slow_hot sample 2 | 1.5457 | 1.7693 | met on the schematic |
+| Centre error after one trim at 27 C and 1.8 V, with mismatch | at most 15 | 3.868 | kHz | slow_hot sample 3 | 1.7139 | 3.868 | met on the schematic |
+| Port amplifier output, peak differential, as a multiple of 2nUT, with mismatch | at least 3 | 4.2393 |  | slow_hot sample 2 | 4.2393 | 4.5347 | met on the schematic |
+| Port amplifier input, peak differential, the lesser of both ports, with mismatch | at least 20 | 25.94 | mV | slow_hot sample 1 | 25.94 | 28.994 | met on the schematic |
+| Third harmonic at the bridge top, share of the fundamental, with mismatch | at most 2 | 2.0248 | % | slow_hot sample 5 | 1.96 | 2.0248 | missed on the schematic |
+| Limiter output, peak, with the input terminated and kicked, through a real supply, with mismatch | at most 1 | 6e-05 | mV | slow_hot sample 5 | 3.755e-05 | 6e-05 | met on the schematic |
 
-Every row was met and the run ended in SIGNOFF PASS for that configuration.
-The trim chose code 3 at slow_passives_low and code 28 at
-fast_passives_high, three codes from the ends of the span, where the
-typical corner chose code 16. The tightest figure is the port amplifiers'
-3.32 times 2nUT at fast_low.
+Every binding row and every port row was met, with mismatch at slow_hot
+too, and the run ended in SIGNOFF FAIL on the project row top_harmonic
+alone: 2.20% at slow_passives_low and 2.02% on one mismatch sample at
+slow_hot. Both stand in signoff/pending with their cause (doc/failures.rst,
+section 2.7). The trim chose code 3 at slow_passives_low, 2 to 4 at
+slow_hot and 30 at fast_passives_high, one code from the end of the span,
+where the typical corner chose code 16.
+
+The noise check, `make noisecheck`, ran the whole macro at tt with seeded
+noise sources at both port amplifiers' input couplings, five runs with the
+sources and one without, on commit 53a6fbd. It read 41.1 uV of port noise
+in the audio band against the model's 39.0 uV for the same densities,
+0.45 dB apart, with a statistical spread of 0.64 dB, and took 4,034 s of
+CPU. doc/failures.rst, section 4.5, gives the method.
 
 ## 5. Supply and ground impedance
 
