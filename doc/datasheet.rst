@@ -26,7 +26,7 @@ low-pass filters the product into audio. R3 is a 5-bit segmented trim
 array that spans plus and minus 20%, set once per die at 27 C and 1.8 V
 by the production trim (section 5).
 
-The macro draws 217 uA at 1.8 V and 27 C, limits within 0.7 dB of its
+The macro draws 234 uA at 1.8 V and 27 C, limits within 0.8 dB of its
 large-signal level at 2 mV peak (section 4), and runs from 1.62 to 1.98 V
 and from -20 to 70 C. The bridge, the trim array, both port amplifiers and
 the Gilbert cell are one drawn cell, nq_core, which every whole-macro
@@ -72,36 +72,37 @@ fast    ff       1.98      70         low
 
 The table below was written by python/nq/characteristics.py from
 spec/values.csv of `signoff run signoff/neper_quad.toml`, run by .ci/run
-with CI=true and an empty HOME on a fresh clone of commit 0680934. Its
+with CI=true and an empty HOME on a fresh clone of commit 24caf75. Its
 Source column tells the model's figures, the decoder's RTL and routed
 gates, and the transistor runs apart.
 
-======================================================================================================  ========  ========  ========  ========  ====  ============
-Parameter                                                                                               Min       Typ       Max       Limit     Unit  Source
-======================================================================================================  ========  ========  ========  ========  ====  ============
-Supply current at 1.8 V, 27 C, typical                                                                  216.7     216.7     216.7     <= 270    uA    transistors
-Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level                            -0.682    -0.16     -0.07559  >= -3     dB    transistors
-Audio buffer phase margin                                                                               93.17     95.29     96.03     >= 55     deg   transistors
-Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span  0.9296    1.128     1.669     <= 3      %     transistors
-Centre error after one trim at 27 C and 1.8 V, with mismatch                                            0.1501    0.5874    4.047     <= 15     kHz   transistors
-Centre error before trim, at the nominal code 15, reported only (stretch)                               0.9951    2.054     14.97     reported  kHz   transistors
-Recovered-audio THD at 31 mV input, 75 kHz deviation, 1 kHz                                             1.584     1.678     1.898     <= 3      %     model
-AM rejection at 10 mV input with 30% AM                                                                 74.26     79.18     84.32     >= 30     dB    model
-Model against transistors on discriminator slope                                                        0.8648    2.01      2.074     <= 10     %     model
-Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, typical             1         1         1         >= 1            transistors
-Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, every corner        1         1         1         >= 1            transistors
-S/N at 10 mV input and 22.5 kHz deviation, noise estimated from .noise (stretch)                        40.52     41.53     42.33     >= 50     dB    model
-Limiter output for 1 mV peak at 10.7 MHz, relative to its large-signal level (stretch)                  -2.522    -0.4969   -0.1712   >= -3     dB    transistors
-Self-checking bench of the trim decoder against its model                                               0         0         0         <= 0            RTL
-Unknown outputs of the trim decoder in the Icarus reset test                                            0         0         0         <= 0            RTL
-Routing and DRC violations of the decoder after the stock OpenROAD flow                                 0         0         0         <= 0            routed gates
-Worst slack of the decoder at the slow corner with 5% derate                                            1.323     1.323     1.323     >= 0      ns    routed gates
-Worst slack of the decoder at the fast corner with 5% derate                                            0.4752    0.4752    0.4752    >= 0      ns    routed gates
-Port amplifier output, peak differential, as a multiple of 2nUT                                         3.649     4.899     6.336     >= 3            transistors
-Third harmonic at the bridge top, share of the fundamental                                              0.7208    0.9254    1.232     <= 2      %     transistors
-Limiter output, peak, with the input terminated and kicked, through a real supply                       0.001698  0.001698  0.001698  <= 1      mV    transistors
-Limiter output, peak, with the input terminated and kicked, through a real supply, with mismatch        0.00518             0.02456   <= 1      mV    transistors
-======================================================================================================  ========  ========  ========  ========  ====  ============
+======================================================================================================  =========  =========  =========  ========  ====  ============
+Parameter                                                                                               Min        Typ        Max        Limit     Unit  Source
+======================================================================================================  =========  =========  =========  ========  ====  ============
+Supply current at 1.8 V, 27 C, typical                                                                  234.3      234.3      234.3      <= 270    uA    transistors
+Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level                            -0.727     -0.1726    -0.08328   >= -3     dB    transistors
+Audio buffer phase margin                                                                               93.17      95.29      96.03      >= 55     deg   transistors
+Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span  1.146      1.425      1.808      <= 3      %     transistors
+Centre error after one trim at 27 C and 1.8 V, with mismatch                                            0.1694     0.4811     4.325      <= 15     kHz   transistors
+Centre error before trim, at the nominal code 15, reported only (stretch)                               0.8035     3.401      15.11      reported  kHz   transistors
+Recovered-audio THD at 31 mV input, 75 kHz deviation, 1 kHz                                             1.169      1.315      1.835      <= 3      %     model
+AM rejection at 10 mV input with 30% AM                                                                 74.72      78.36      82.41      >= 30     dB    model
+Model against transistors on discriminator slope                                                        0.3683     2.379      2.379      <= 10     %     model
+Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, typical             1          1          1          >= 1            transistors
+Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, every corner        1          1          1          >= 1            transistors
+S/N at 10 mV input and 22.5 kHz deviation, noise estimated from .noise (stretch)                        51.36      52.37      53.23      >= 50     dB    model
+Limiter output for 1 mV peak at 10.7 MHz, relative to its large-signal level (stretch)                  -2.66      -0.5371    -0.2079    >= -3     dB    transistors
+Self-checking bench of the trim decoder against its model                                               0          0          0          <= 0            RTL
+Unknown outputs of the trim decoder in the Icarus reset test                                            0          0          0          <= 0            RTL
+Routing and DRC violations of the decoder after the stock OpenROAD flow                                 0          0          0          <= 0            routed gates
+Worst slack of the decoder at the slow corner with 5% derate                                            1.323      1.323      1.323      >= 0      ns    routed gates
+Worst slack of the decoder at the fast corner with 5% derate                                            0.4752     0.4752     0.4752     >= 0      ns    routed gates
+Port amplifier output, peak differential, as a multiple of 2nUT                                         5.037      6.247      7.787      >= 3            transistors
+Port amplifier input, peak differential, the lesser of both ports                                       23.78      24.94      26.19      >= 20     mV    transistors
+Third harmonic at the bridge top, share of the fundamental                                              1.347      1.544      1.865      <= 2      %     transistors
+Limiter output, peak, with the input terminated and kicked, through a real supply                       0.0009029  0.0009029  0.0009029  <= 1      mV    transistors
+Limiter output, peak, with the input terminated and kicked, through a real supply, with mismatch        0.006143              0.01175    <= 1      mV    transistors
+======================================================================================================  =========  =========  =========  ========  ====  ============
 
 Where a transistor run includes the drawn core, it is simulated from its
 extraction (capacitance only), and the other blocks from their schematics
@@ -117,8 +118,10 @@ resistors and tap loads, the port amplifiers' delay against level, the
 Gilbert cell's output against port phase, the buffer's static transfer
 and poles, and noise densities from .noise. THD is read at 31 mV, 75 kHz
 deviation and 1 kHz. AM rejection compares the tone of 30% AM at 1 kHz with
-the tone of a 75 kHz deviation at 1 kHz, both at 10 mV at 10.700 MHz with
-the model trimmed. S/N compares the tone of a 22.5 kHz deviation at 10 mV
+the tone of a 75 kHz deviation at 1 kHz, both at 10 mV at 10.700 MHz. Both
+are read at the code that the product's own search chooses at 27 C and
+1.8 V on that corner's process and passives, which the model bench runs
+as whole-macro simulations before the model. S/N compares the tone of a 22.5 kHz deviation at 10 mV
 with the noise in 20 Hz to 15 kHz, unweighted and without de-emphasis.
 
 The S/N figure is an estimate from .noise at the quiescent operating point,
@@ -139,23 +142,36 @@ model bench runs one settled whole-macro staircase at code 15 (10.675 and
 10.725 MHz) at each corner and compares the two slopes.
 
 The model bench also prints the figures below at each corner, from the
-same CI run. The noise rows are the audio-band output noise, in 20 Hz to
-15 kHz, of each source that the S/N figure adds. The model bench stops with
-an error unless a lone poly resistor's .noise density lies within 0.8 to
-1.25 of 4kTR at the corner, and every run of the CI run passed that check.
+same CI run. THD either side is read with the carrier 5 kHz above and
+below the centre that the searched code gives at the corner, the size of
+the largest centre error after trim measured so far. The noise rows are
+the audio-band output noise, in 20 Hz to 15 kHz, of each source that the
+S/N figure adds. The model bench stops with an error unless a lone poly
+resistor's .noise density lies within 0.8 to 1.25 of 4kTR at the corner,
+and every run of the CI run passed that check.
 
-===========================================  ==========  ==========  ==========
-Figure                                       tt          slow        fast
-===========================================  ==========  ==========  ==========
-Trim code that centres the model             16          22          8
-Slope, model (mV/kHz)                        -1.209      -1.276      -1.099
-Slope, transistors (mV/kHz)                  -1.233      -1.287      -1.122
-AM rejection 15 kHz off centre (dB)          79.1        74.2        80.6
-Noise, LO port jitter (uV rms)               109.5       131.3       90.1
-Noise, RF port jitter (uV rms)               115.9       139.8       94.6
-Noise, limiter jitter (uV rms)               8.2         7.0         9.1
-Noise, buffer and Gilbert loads (uV rms)     24.4        23.7        24.8
-===========================================  ==========  ==========  ==========
+=============================================  ==========  ==========  ==========
+Figure                                         tt          slow        fast
+=============================================  ==========  ==========  ==========
+Trim code from the search at 27 C and 1.8 V    17          24          7
+Code that centres the model at the corner      16          23          9
+Trimmed centre against 10.700 MHz (kHz)        -0.92       -2.11       +3.22
+THD 5 kHz above the trimmed centre (%)         1.10        1.06        1.43
+THD 5 kHz below the trimmed centre (%)         1.63        1.48        1.93
+Slope, model (mV/kHz)                          -1.215      -1.293      -1.117
+Slope, transistors (mV/kHz)                    -1.244      -1.315      -1.121
+AM rejection 15 kHz off centre (dB)            78.9        74.8        83.5
+Noise, LO port jitter (uV rms)                 26.6        26.1        27.5
+Noise, RF port jitter (uV rms)                 28.2        27.8        28.9
+Noise, limiter jitter (uV rms)                 8.2         7.2         9.3
+Noise, buffer and Gilbert loads (uV rms)       24.4        23.7        24.8
+=============================================  ==========  ==========  ==========
+
+A transient check of the port terms, with seeded noise sources sized from
+the port amplifiers' .noise density at both port inputs, read 41.1 uV in
+the audio band at tt against the model's 39.0 uV for the same densities,
+0.45 dB apart with a spread of 0.64 dB (`make noisecheck` on commit
+53a6fbd, doc/failures.rst, section 4.5).
 
 5. Trim
 =======
@@ -203,8 +219,10 @@ Codes chosen (code: samples)        12: 3, 13: 6, 14: 16, 15: 23, 16: 27, 17: 17
                                     18: 7, 20: 1
 ==================================  ============================================
 
-At the slow and fast corners the centre error after the same trim, with six
-mismatch samples a corner, is the centre-error row of section 4.
+The Monte Carlo was made on the class-A drive and was not run again on
+the push-pull drive. At every corner the centre error after the same
+trim, with six mismatch samples a corner on the push-pull drive, is the
+centre-error row of section 4.
 
 6. Application information
 ==========================
@@ -249,24 +267,27 @@ pin's impedance matters more than vdd's.
 -----------------------
 
 The trim absorbs an error of the resonator's frequency as long as a code
-brings the bridge back to balance at 10.700 MHz. The model bench finds the
-frequency at which the output crosses zero at codes 0 and 31, at each
-corner's own supply and temperature, in the CI run of section 4. A
-resonator whose reactance curve lies shifted by the amounts below, to
-first order, is still centred by some code. A larger shift pins the code
-at an end and leaves the excess as centre error.
+brings the bridge back to balance at 10.700 MHz when the die is trimmed,
+at 27 C and 1.8 V. The model bench runs the product's search at those
+conditions on each corner's process and passives, and carries the centre
+from the balance that the search finds to codes 0 and 31 with the
+model's shift per neper of R3, in the CI run of section 4. A resonator
+whose reactance curve lies shifted by the amounts below, to first order,
+is still centred by some code. A larger shift pins the code at an end and
+leaves the excess as centre error.
 
 ======  ===============================  ==============================
 Corner  Centre at codes 31 and 0 (kHz)   Resonator shift absorbed (kHz)
 ======  ===============================  ==============================
-tt      -22.0 and +27.9                  -27.9 to +22.0
-slow    -12.5 and +37.0                  -37.0 to +12.5
-fast    -34.5 and +15.6                  -15.6 to +34.5
+tt      -20.9 and +29.0                  -29.0 to +20.9
+slow    -9.3 and +40.2                   -40.2 to +9.3
+fast    -36.7 and +13.4                  -13.4 to +36.7
 ======  ===============================  ==============================
 
-Over all three corners the trim absorbs a resonator shift from -15.6 to
-+12.5 kHz. The passive corners use most of the span: the untrimmed centre
-error at code 15 reached 15.0 kHz with mismatch (section 4).
+Over all three corners the trim absorbs a resonator shift from -13.4 to
++9.3 kHz. The passive corners use most of the span: the untrimmed centre
+error at code 15 reached 15.1 kHz with mismatch (section 4), and the
+crossing of ff with passives high chose code 30 (README.md, section 4).
 
 7. Typical curves
 =================

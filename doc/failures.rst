@@ -371,6 +371,21 @@ instead of three 25 kHz apart, and its limiter run starts at 2 mV instead
 of 1 mV, where the longest settling step was. The next run is recorded in
 README.md, section 4.
 
+3.5 CPU time with the push-pull drive
+-------------------------------------
+
+The fresh-clone .ci/run on commit 24caf75 took 7,791 s of CPU, user plus
+sys, on a machine on which the class-A drive's supply deck took 19.1 s
+and the push-pull drive's 22.0 s (README.md, section 4). A hand run of the
+push-pull supply deck with the NMOS-gate capacitors of the ladders and
+the last limiter load replaced by linear capacitors of the same value
+took 18.2 s against 21.3 s, so those devices cost about 15% of every
+whole-macro microsecond. They stay, because they halve the ladders'
+corner spread (section 1.17). The model bench now runs the product's
+trim search, one 15 us transient a corner, and the buffer fault reruns
+it. Measured against the earlier machine through the class-A deck, the
+run corresponds to about 4,700 s there.
+
 4. Model
 ========
 

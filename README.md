@@ -33,7 +33,7 @@ every whole-macro bench simulates from its extracted netlist.
 
 The table below is `spec/table.md` of the whole sign-off run
 `signoff run signoff/neper_quad.toml` made by .ci/run on a fresh clone of
-commit 0680934, copied as the tool wrote it. The drawn core is simulated
+commit 24caf75, copied as the tool wrote it. The drawn core is simulated
 from its extraction with capacitance only, and the other blocks from their
 schematics with estimated wire loads. The tool's status column says "on
 the schematic" for every row of this configuration, while the cells that
@@ -44,40 +44,40 @@ decoder's rows from its RTL in Icarus and its routed gates.
 The corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, -20 C, passives high)
 and fast (ff, 1.98 V, 70 C, passives low), with six fixed-seed mismatch
 samples a corner for the centre rows and at the slow corner for the
-quiet-input row. The run ended in SIGNOFF PASS. The stretch row for S/N is
-printed as missed and gates nothing, and `signoff/pending`, which CI
-prints, keeps it with its best figure.
+quiet-input row. The run ended in SIGNOFF PASS, with every row met,
+the stretch rows included: S/N is 51.4 dB or more at every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current at 1.8 V, 27 C, typical | at most 270 | 216.68 | uA | tt | 216.68 | 216.68 | met on the schematic |
-| Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -0.68197 | dB | fast | -0.68197 | -0.075588 | met on the schematic |
+| Supply current at 1.8 V, 27 C, typical | at most 270 | 234.32 | uA | tt | 234.32 | 234.32 | met on the schematic |
+| Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -0.72696 | dB | fast | -0.72696 | -0.083278 | met on the schematic |
 | Audio buffer phase margin | at least 55 | 93.174 | deg | slow | 93.174 | 96.032 | met on the schematic |
-| Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span | at most 3 | 1.6693 | % | fast | 0.92959 | 1.6693 | met on the schematic |
-| Centre error after one trim at 27 C and 1.8 V, with mismatch | at most 15 | 4.0465 | kHz | fast sample 1 | 0.15007 | 4.0465 | met on the schematic |
-| Centre error before trim, at the nominal code 15, reported only | no limit | 1.8516 | kHz | tt sample 1 | 0.99512 | 14.97 | measured on the schematic (stretch) |
-| Recovered-audio THD at 31 mV input, 75 kHz deviation, 1 kHz | at most 3 | 1.8978 | % | fast | 1.5845 | 1.8978 | met on the schematic |
-| AM rejection at 10 mV input with 30% AM | at least 30 | 74.265 | dB | slow | 74.265 | 84.324 | met on the schematic |
-| Model against transistors on discriminator slope | at most 10 | 2.0741 | % | fast | 0.86476 | 2.0741 | met on the schematic |
+| Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span | at most 3 | 1.8077 | % | fast | 1.146 | 1.8077 | met on the schematic |
+| Centre error after one trim at 27 C and 1.8 V, with mismatch | at most 15 | 4.3252 | kHz | fast sample 4 | 0.16936 | 4.3252 | met on the schematic |
+| Centre error before trim, at the nominal code 15, reported only | no limit | 4.171 | kHz | tt sample 1 | 0.80349 | 15.113 | measured on the schematic (stretch) |
+| Recovered-audio THD at 31 mV input, 75 kHz deviation, 1 kHz | at most 3 | 1.8346 | % | fast | 1.1694 | 1.8346 | met on the schematic |
+| AM rejection at 10 mV input with 30% AM | at least 30 | 74.724 | dB | slow | 74.724 | 82.406 | met on the schematic |
+| Model against transistors on discriminator slope | at most 10 | 2.3792 | % | tt | 0.3683 | 2.3792 | met on the schematic |
 | Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| S/N at 10 mV input and 22.5 kHz deviation, noise estimated from .noise | at least 50 | 40.52 | dB | slow | 40.52 | 42.326 | missed on the schematic (stretch) |
-| Limiter output for 1 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -2.522 | dB | fast | -2.522 | -0.17116 | met on the schematic (stretch) |
+| S/N at 10 mV input and 22.5 kHz deviation, noise estimated from .noise | at least 50 | 51.364 | dB | fast | 51.364 | 53.229 | met on the schematic (stretch) |
+| Limiter output for 1 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -2.6596 | dB | fast | -2.6596 | -0.20786 | met on the schematic (stretch) |
 | Self-checking bench of the trim decoder against its model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs of the trim decoder in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the decoder after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst slack of the decoder at the slow corner with 5% derate | at least 0 | 1.3228 | ns | tt | 1.3228 | 1.3228 | met |
 | Worst slack of the decoder at the fast corner with 5% derate | at least 0 | 0.4752 | ns | tt | 0.4752 | 0.4752 | met |
-| Port amplifier output, peak differential, as a multiple of 2nUT | at least 3 | 3.6494 |  | fast | 3.6494 | 6.3362 | met on the schematic |
-| Third harmonic at the bridge top, share of the fundamental | at most 2 | 1.2322 | % | fast | 0.72081 | 1.2322 | met on the schematic |
-| Limiter output, peak, with the input terminated and kicked, through a real supply | at most 1 | 0.0016982 | mV | tt | 0.0016982 | 0.0016982 | met on the schematic |
-| Limiter output, peak, with the input terminated and kicked, through a real supply, with mismatch | at most 1 | 0.024555 | mV | slow sample 5 | 0.00518 | 0.024555 | met on the schematic |
+| Port amplifier output, peak differential, as a multiple of 2nUT | at least 3 | 5.0374 |  | fast | 5.0374 | 7.787 | met on the schematic |
+| Port amplifier input, peak differential, the lesser of both ports | at least 20 | 23.778 | mV | slow | 23.778 | 26.186 | met on the schematic |
+| Third harmonic at the bridge top, share of the fundamental | at most 2 | 1.8645 | % | fast | 1.3466 | 1.8645 | met on the schematic |
+| Limiter output, peak, with the input terminated and kicked, through a real supply | at most 1 | 0.00090288 | mV | tt | 0.00090288 | 0.00090288 | met on the schematic |
+| Limiter output, peak, with the input terminated and kicked, through a real supply, with mismatch | at most 1 | 0.011746 | mV | slow sample 4 | 0.0061434 | 0.011746 | met on the schematic |
 
-The last four rows are the project's own: the port amplifiers' output as a
-multiple of 2nUT at the corner's temperature and the third harmonic at the
-bridge top, each the worst of 10.625, 10.700 and 10.775 MHz, and the
-quiet-input run through a real supply at typical and, with mismatch, at the
-slow corner (section 5).
+The last five rows are the project's own: the port amplifiers' output as a
+multiple of 2nUT at the corner's temperature, the lesser of the two port
+amplifiers' inputs and the third harmonic at the bridge top, each the
+worst of 10.625, 10.700 and 10.775 MHz, and the quiet-input run through a
+real supply at typical and, with mismatch, at the slow corner (section 5).
 
 The drawn core has its own configuration, `signoff/nq_core.toml`, of kind
 analog. In the same CI run it ended in SIGNOFF PASS with zero DRC errors
@@ -103,7 +103,7 @@ caught. The table lists them.
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/limiter_load_decimal.patch | the limiter's gain-stage loads typed 3.92 um long instead of 39.2 um | row limiting_2mv, limiter bench |
-| tests/faults/buffer_feedback_decade.patch | the audio buffer's feedback arms typed 3000 um long instead of 300 um, a gain of 7.5 that clips the audio | row thd, model bench (27.0 to 41.4% over the corners) |
+| tests/faults/buffer_feedback_decade.patch | the audio buffer's feedback arms typed 3000 um long instead of 300 um, a gain of 7.5 that clips the audio | row thd, model bench (21.6 to 28.3% over the corners) |
 | tests/faults/decoder_segment_early.patch | the thermometer compares code[4:2] >= k instead of > k, so each segment turns on one step early | row logic_bench, logic bench (56 failures) |
 | tests/faults/core_channel_squeezed.patch | the routing channel under the Gilbert cell squeezed from 8 um to 2 um | LVS of the drawn core |
 
@@ -120,7 +120,8 @@ sweep of the IF over 10.625 to 10.775 MHz, and prints the sweep.
 The tests are the known-answer tests of the trim search, the production
 trim and its Monte Carlo readback, the sweep, drive and settling
 measurements, the harmonic, phase and edge-rate estimates, the block
-readback, the model's figures, the decoder's report parsers and benches,
+readback, the model's parameter extraction and figures, the noise check's
+sources and spectra, the decoder's report parsers and benches,
 the datasheet table and plots, the deck builder and the ngspice runner.
 
     make test
@@ -153,18 +154,28 @@ The figures below were measured once, and are not timed tests.
 
 | Quantity | Value | Run |
 |---|---|---|
-| CPU time of .ci/run, user plus sys | 5164 s | `/usr/bin/time bash .ci/run` with CI=true and an empty HOME on a fresh clone of commit 0680934, 8 cores; its wall time was 1004 s. The same script on commit 8d93432, which read the model's slope on three steps and started its limiter run at 1 mV, took 5851 s |
-| CPU time of the decoder's flow bench | 98.2 s | printed by the flow bench in the same run |
-| CPU time of one whole-macro transient at tt (4 us, 0.5 ns maximum step) | 11.6 s | `/usr/bin/time ngspice -b run.sp` in the supply bench's tt folder of the .ci/run on commit 7800a01, machine otherwise idle, the least of two |
+| CPU time of .ci/run, user plus sys | 7791 s | `/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME on a fresh clone of commit 24caf75, 8 cores; its wall time was 1603 s |
+| CPU time of the supply bench's tt deck (4 us whole-macro transient, 0.5 ns maximum step) | 22.0 s | `/usr/bin/time ngspice -b run.sp` with the sign-off tool's .spiceinit, in a copy of that CI run's supply tt folder, on the same machine right after it, machine otherwise idle, the least of two |
+| CPU time of the same deck of commit 580a159, the class-A drive | 19.1 s | the same command in the same session, the least of two |
+| CPU time of the decoder's flow bench | 98 s | printed by the flow bench in the same CI run |
 
-On a 2-core machine the CPU time above is about 43 minutes of CI's 120.
+The earlier CI run on commit 0680934 took 5164 s on a machine on which
+that era's supply deck took 11.6 s. The same deck of the class-A drive
+takes 19.1 s here, so this machine is about 1.65 times slower, and the
+7791 s above correspond to about 4,700 s there. Against the push-pull
+deck itself, CI costs 354 supply decks, where it cost 445 before. The
+push-pull drive makes each whole-macro microsecond about 15% dearer (its
+NMOS-gate capacitors account for most of it, doc/failures.rst, section
+3.5). On a 2-core machine of this speed the CPU time above is about 65
+minutes of CI's 120.
 
 The Monte Carlo of the production trim, `make montecarlo`, ran the
 production command on 100 fixed-seed mismatch samples at tt (seeds 1 to
 100), each a whole-macro simulation of the three-run search at 27 C and
 1.8 V, on the cells and layout of commit 70825c2 with python/nq/production.py
-as committed in 8d93432. Every sample passed and none was pinned at an end
-of the span. The figures are given below.
+as committed in 8d93432, with the class-A drive. It was not run again on
+the push-pull drive. Every sample passed and none was pinned at an end of
+the span. The figures are given below.
 
 | Quantity | Value |
 |---|---|
@@ -280,7 +291,7 @@ The sources are placed as follows.
 | flow/ | the decoder's configuration, constraints and slack script for the stock OpenROAD flow, and the script that runs it |
 | layout/ | the Magic scripts of the drawn core and its extraction, and the picture script |
 | benches/ | ngspice decks and the resonator's bench model |
-| python/nq/ | trim search, production trim, sweep, drive and settling measurements, whole-macro decks, block simulations and the macro model, decoder benches, datasheet table and plots |
+| python/nq/ | trim search, production trim, sweep, drive and settling measurements, whole-macro decks, block simulations and the macro model, the transient noise check, decoder benches, datasheet table and plots |
 | tests/ | known-answer tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design failures, the datasheet's curves and the core's picture |
 | signoff/ | configurations, the copy of the locked limits, the shared cells and benches, the decoder's benches, the crossings, the Monte Carlo, the plots' runs, and the pending list |
