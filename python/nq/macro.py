@@ -20,6 +20,7 @@ BAND_HZ     = (10.625e6, 10.775e6)
 SOURCE_OHM  = 1000
 MAX_STEP    = 0.5e-9
 CODE_EDGE   = 2e-9
+RUN_TIMEOUT = 900
 
 # ------------------------------------------------------------------------------
 # Step timing
@@ -208,7 +209,8 @@ def run_staircase(header, netlist, folder, name, conditions, steps, amp=0.010, p
     text = staircase_deck(header, netlist, conditions, steps, amp, bool(probe_steps), scale, freq_step)
     count = len(steps)
     names = [f"vout{index}" for index in range(count)] + [f"tail{index}" for index in range(count)] + ["idd"]
-    values = spice.run_deck(text, folder, name, names)
+    # Stretched steps for the settling check take proportionally longer.
+    values = spice.run_deck(text, folder, name, names, timeout=RUN_TIMEOUT * scale)
     probes = {}
     starts = step_times(durations(steps, freq_step), scale)
     for index in probe_steps:

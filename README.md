@@ -189,13 +189,19 @@ The settling run, `make settling`, ran the sweep bench at every corner as
 CI does and then again at the code that it chose, with every step three
 times as long, and compared the outputs. The largest difference at each
 corner, as a share of the span, is given below, against the 0.1% that is
-allowed. The run was made on commit 2d54d99.
+allowed. The run was made on commit 1d1cad8, whose cells are those of the
+CI run above. Its slow corner's long sweep first passed the runner's
+900 s time-out, which now stretches with the steps (python/nq/macro.py),
+and that corner was run again alone.
 
 | Corner | Trim code | Largest difference (% of span) |
 |---|---|---|
-| tt | 16 | 0.0194 |
-| slow | 23 | 0.0389 |
-| fast | 7 | 0.0224 |
+| tt | 17 | 0.0765 |
+| slow | 24 | 0.0769 |
+| fast | 7 | 0.0360 |
+
+The push-pull drive settles more slowly than the class-A drive did (0.019
+to 0.039% on commit 2d54d99), but within the limit at every corner.
 
 The crossing run, `make crossings` (`signoff run
 signoff/macro/crossings.toml -j 4`), ran the limiter, buffer, quiet, sweep
