@@ -314,6 +314,15 @@ harmonic under 2% there, would take that input under the 20 mV row. The
 discriminator's linearity, which the harmonic row stands for, stayed
 within 1.8% at every crossing. Both rows are listed in signoff/pending.
 
+2.8 Runner time-out in the settling check
+-----------------------------------------
+
+The settling check stretches every step of the sweep three times. On the
+push-pull drive its slow corner's long sweep passed the ngspice runner's
+fixed 900 s time-out and the check stopped without a figure (make settling
+on commit 1d1cad8). The time-out now scales with the same stretch factor,
+and the corner, run again alone, agreed within 0.0769% of span.
+
 3. Run time
 ===========
 

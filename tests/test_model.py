@@ -299,8 +299,8 @@ def test_centre_and_trim_reach_of_the_ideal_macro():
     expected = [freq[np.argmin(np.abs(reactance(freq) - centre * factor))] for factor in (1.15, 0.84)]
 
     assert macro.centre_hz(15) == pytest.approx(model.CENTRE_HZ, abs=2)
-    low, high = macro.trim_reach_khz()
-    assert sorted([low, high]) == pytest.approx(sorted((value - model.CENTRE_HZ) / 1e3 for value in expected), abs=0.02)
+    low, high = sorted((macro.centre_hz(code) - model.CENTRE_HZ) / 1e3 for code in (0, 31))
+    assert [low, high] == pytest.approx(sorted((value - model.CENTRE_HZ) / 1e3 for value in expected), abs=0.02)
     assert low < 0 < high
 
 

@@ -359,11 +359,6 @@ class Macro:
                 near, near_value = far, far_value
         raise ModelError(f"code {code} has no zero within the comparator run's range")
 
-    def trim_reach_khz(self, input_v=NOMINAL_INPUT):
-        """How far the end codes move the centre, the resonator error that the trim absorbs."""
-        ends = [self.centre_hz(code, input_v) for code in (0, CODES - 1)]
-        return (min(ends) - CENTRE_HZ) / 1e3, (max(ends) - CENTRE_HZ) / 1e3
-
     def reach_from_balance_khz(self, code, balance_log, input_v=NOMINAL_INPUT):
         """Trim reach of a die trimmed elsewhere: the centre shift from its balance to each end code.
 

@@ -77,16 +77,22 @@ def read_record(path):
     return table[:, 0], table[:, 1]
 
 
-def _series(time_s, volts):
+def _pair(first, second, what):
+    """Two one-dimensional arrays of equal length, every value a finite number."""
     try:
-        time_s = np.asarray(time_s, dtype=float)
-        volts = np.asarray(volts, dtype=float)
+        first = np.asarray(first, dtype=float)
+        second = np.asarray(second, dtype=float)
     except (TypeError, ValueError):
-        raise MeasurementError("record holds values that are not numbers") from None
-    if time_s.ndim != 1 or time_s.shape != volts.shape or time_s.size < 2:
-        raise MeasurementError("record must be two one-dimensional arrays of equal length")
-    if not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(volts))):
-        raise MeasurementError("record holds a value that is not finite")
+        raise MeasurementError(f"{what} holds values that are not numbers") from None
+    if first.ndim != 1 or first.shape != second.shape or first.size < 2:
+        raise MeasurementError(f"{what} must be two one-dimensional arrays of equal length")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasurementError(f"{what} holds a value that is not finite")
+    return first, second
+
+
+def _series(time_s, volts):
+    time_s, volts = _pair(time_s, volts, "record")
     if not np.all(np.diff(time_s) > 0):
         raise MeasurementError("record time must rise at every sample")
     return time_s, volts
@@ -168,15 +174,7 @@ def tilt(lower, upper):
 # ------------------------------------------------------------------------------
 
 def _density(freq_hz, v2_per_hz):
-    try:
-        freq = np.asarray(freq_hz, dtype=float)
-        density = np.asarray(v2_per_hz, dtype=float)
-    except (TypeError, ValueError):
-        raise MeasurementError("noise density holds values that are not numbers") from None
-    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2:
-        raise MeasurementError("noise density must be two one-dimensional arrays of equal length")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
-        raise MeasurementError("noise density holds a value that is not finite")
+    freq, density = _pair(freq_hz, v2_per_hz, "noise density")
     if freq[0] <= 0 or not np.all(np.diff(freq) > 0):
         raise MeasurementError("noise frequencies must be positive and rise at every point")
     if np.any(density <= 0):
