@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from nq.measure import (MeasurementError, centre_error_khz, fit_line, linearity_pct, monotonic,
-                        read_sweep, secant_v_per_khz, slope_v_per_khz)
+                        read_sweep, secant_v_per_khz, slope_v_per_khz, static_thd)
 
 CASES = Path(__file__).parent / "cases" / "measure"
 FIGURES = (fit_line, slope_v_per_khz, linearity_pct, monotonic)
@@ -171,3 +171,85 @@ def test_secant_refuses_a_garbled_pair(freq, volts):
     with pytest.raises(MeasurementError):
         secant_v_per_khz(freq, volts)
 
+
+
+# ------------------------------------------------------------------------------
+# Static S-curve distortion
+# ------------------------------------------------------------------------------
+
+# The laws are written in x = (f - 10.7 MHz) / 25 kHz, so a 75 kHz deviation
+# is x = 3 sin(t). Then 0.05 x + 0.002 x^2 is 0.15 sin t + 0.009 (1 - cos 2t),
+# and 0.001 x^3 adds 0.027 (3 sin t - sin 3t) / 4 = 0.02025 sin t - 0.00675 sin 3t.
+
+def test_quadratic_law_gives_its_second_harmonic():
+    found = static_thd(*sweep("quadratic"))
+
+    assert found.h2_pct == pytest.approx(100 * 0.009 / 0.15, rel=1e-6)
+    assert found.h3_pct == pytest.approx(0.0, abs=1e-6)
+    assert found.thd_pct == pytest.approx(6.0, rel=1e-6)
+
+
+def test_cubic_law_gives_its_third_harmonic():
+    found = static_thd(*sweep("cubic"))
+
+    assert found.h2_pct == pytest.approx(0.0, abs=1e-6)
+    assert found.h3_pct == pytest.approx(100 * 0.00675 / 0.17025, rel=1e-6)
+
+
+def test_quadratic_and_cubic_law_gives_both_harmonics():
+    found = static_thd(*sweep("quadratic_cubic"))
+    h2, h3 = 100 * 0.009 / 0.17025, 100 * 0.00675 / 0.17025
+
+    assert found.h2_pct == pytest.approx(h2, rel=1e-6)
+    assert found.h3_pct == pytest.approx(h3, rel=1e-6)
+    assert found.thd_pct == pytest.approx(math.hypot(h2, h3), rel=1e-6)
+
+
+def test_half_the_deviation_halves_the_second_harmonic():
+    # x = 1.5 sin t: 0.075 sin t + 0.00225 (1 - cos 2t), so 3%, not 6%.
+    found = static_thd(*sweep("quadratic"), deviation_hz=37.5e3)
+
+    assert found.h2_pct == pytest.approx(3.0, rel=1e-6)
+
+
+def test_falling_curve_gives_the_same_harmonics():
+    assert static_thd(*sweep("quadratic_falling")).thd_pct == pytest.approx(6.0, rel=1e-6)
+
+
+def test_row_order_does_not_matter():
+    ordered = static_thd(*sweep("quadratic_cubic"))
+    shuffled = static_thd(*sweep("quadratic_cubic_shuffled"))
+
+    assert shuffled.h2_pct == pytest.approx(ordered.h2_pct, rel=1e-9)
+    assert shuffled.h3_pct == pytest.approx(ordered.h3_pct, rel=1e-9)
+
+
+def test_swapped_pair_of_outputs_is_not_read_as_the_law():
+    found = static_thd(*sweep("quadratic_swapped"))
+
+    assert abs(found.thd_pct - 6.0) > 1.0
+
+
+@pytest.mark.parametrize("case", ["quadratic_missing", "quadratic_short", "flat", "repeated_frequency"])
+def test_sweep_that_cannot_carry_the_fit_fails(case):
+    with pytest.raises(MeasurementError):
+        static_thd(*sweep(case))
+
+
+@pytest.mark.parametrize("case", ["garbled_number", "output_nan"])
+def test_garbled_sweep_fails(case):
+    with pytest.raises(MeasurementError):
+        static_thd(*sweep(case))
+
+
+@pytest.mark.parametrize("degree", [0, 2.5, True, "4"])
+def test_degree_must_be_a_whole_number(degree):
+    with pytest.raises(MeasurementError):
+        static_thd(*sweep("quadratic"), degree=degree)
+
+
+def test_missing_output_fails():
+    freq, volts = sweep("quadratic")
+
+    with pytest.raises(MeasurementError):
+        static_thd(freq, volts[:-1])

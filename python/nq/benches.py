@@ -92,6 +92,12 @@ def trim_and_run(corner_steps, probe_steps=(), freq_step=macro.FREQ_STEP, confir
     return found, run, corner
 
 
+def say_distortion(prefix, distortion):
+    say(f"{prefix}h2_pct", distortion.h2_pct)
+    say(f"{prefix}h3_pct", distortion.h3_pct)
+    say(f"{prefix}thd_pct", distortion.thd_pct)
+
+
 def say_trim(found):
     say("trim_code", found.code)
     if found.residual is not None:
@@ -144,6 +150,7 @@ def sweep():
         say(f"out_{freq / 1e3:.0f}khz_mv", value * 1e3)
     say("monotonic", measure.monotonic(freqs, volts))
     say("linearity_pct", measure.linearity_pct(freqs, volts))
+    say_distortion("", measure.static_thd(freqs, volts))
     say("slope_mv_per_khz", measure.slope_v_per_khz(freqs, volts) * 1e3)
     if found is None:
         say("trim_code", code)
@@ -205,6 +212,7 @@ def centre():
 # ------------------------------------------------------------------------------
 
 SLOPE_HZ      = [macro.CENTRE_HZ - SLOPE_STEP_HZ, macro.CENTRE_HZ + SLOPE_STEP_HZ]
+THD_INPUT     = 0.031
 OFF_CENTRE_HZ = 5e3
 CURVE_LEVELS  = [0.002, 0.003, 0.005, 0.007, 0.010, 0.020, 0.031, 0.050, 0.100]
 
@@ -223,15 +231,23 @@ def model_bench():
     params = model.from_blocks(blocks.simulate(header, netlist, folder, corner))
     macro_model = model.Macro(params)
 
-    # The transistor slope comes from its own whole-macro staircase of two
-    # steps 50 kHz apart at the nominal code, which the model is read at too.
-    run = macro.run_staircase(header, netlist, folder, "slope", corner,
-                              [Step(freq, model.NOMINAL_CODE) for freq in SLOPE_HZ])
-    transistor = measure.secant_v_per_khz(SLOPE_HZ, run.volts)
-    predicted = measure.secant_v_per_khz(SLOPE_HZ, macro_model.static_output(SLOPE_HZ, model.NOMINAL_CODE))
+    # The transistors' own S-curve at the product's code and the THD row's
+    # input level. Its secant over 10.675 to 10.725 MHz is the slope that the
+    # model is compared on, and its fitted distortion the THD that the
+    # model's is held to.
+    run = macro.run_staircase(header, netlist, folder, "scurve", corner, sweep_steps(found.code), amp=THD_INPUT,
+                              freq_step=macro.SWEEP_STEP)
+    volts = dict(zip(SWEEP_HZ, run.volts))
+    transistor = measure.secant_v_per_khz(SLOPE_HZ, [volts[freq] for freq in SLOPE_HZ])
+    predicted = measure.secant_v_per_khz(SLOPE_HZ, macro_model.static_output(SLOPE_HZ, found.code, THD_INPUT))
+    scurve = measure.static_thd(SWEEP_HZ, run.volts)
+    model_scurve = measure.static_thd(SWEEP_HZ, macro_model.static_output(SWEEP_HZ, found.code, THD_INPUT))
 
     figures = model.figures(macro_model, found.code)
     say("thd_pct", figures.thd_pct)
+    say_distortion("transistor_", scurve)
+    say_distortion("model_static_", model_scurve)
+    say("thd_gap_pts", abs(figures.thd_pct - scurve.thd_pct))
     for name, value in model.off_centre_thd(macro_model, found.code, OFF_CENTRE_HZ).items():
         say(name, value)
     say("am_rejection_db", figures.am_rejection_db)

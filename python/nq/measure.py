@@ -4,6 +4,7 @@
 
 import csv
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -130,3 +131,52 @@ def centre_error_khz(volts_at_centre, slope_v_per_khz):
     if not math.isfinite(slope) or slope == 0:
         raise MeasurementError(f"slope must be finite and non-zero ({slope})")
     return -volts / slope
+
+
+# ------------------------------------------------------------------------------
+# Distortion of the static S-curve
+# ------------------------------------------------------------------------------
+
+# A 1 kHz tone is slow against every settling time of the discriminator, so
+# the audio follows the static S-curve. A degree of 4 takes the second to
+# fourth harmonics from 7 points and leaves 2 degrees of freedom for the
+# settling scatter of each point.
+STATIC_DEGREE     = 4
+STATIC_CENTRE_HZ  = 10.700e6
+STATIC_DEVIATION  = 75e3
+STATIC_SAMPLES    = 256
+STATIC_HARMONICS  = 10
+
+
+@dataclass(frozen=True)
+class Distortion:
+    h2_pct: float
+    h3_pct: float
+    thd_pct: float
+
+
+def static_thd(freq_hz, volts, degree=STATIC_DEGREE, centre_hz=STATIC_CENTRE_HZ, deviation_hz=STATIC_DEVIATION):
+    """Harmonics of the tone that a sine deviation about centre_hz gives through the fitted S-curve."""
+    freq, value = _sweep(freq_hz, volts)
+    if isinstance(degree, bool) or not isinstance(degree, int) or degree < 1:
+        raise MeasurementError(f"polynomial degree {degree!r} is not a whole number of at least 1")
+    if freq.size < degree + 2:
+        raise MeasurementError(f"sweep has {freq.size} points, a degree-{degree} fit needs at least {degree + 2}")
+    if not (math.isfinite(deviation_hz) and deviation_hz > 0):
+        raise MeasurementError(f"deviation {deviation_hz!r} Hz is not positive")
+    low, high = centre_hz - deviation_hz, centre_hz + deviation_hz
+    tolerance = 1e-9 * deviation_hz
+    if low < freq[0] - tolerance or high > freq[-1] + tolerance:
+        raise MeasurementError(f"the deviation reaches {low:.6g} to {high:.6g} Hz, beyond the sweep's "
+                               f"{freq[0]:.6g} to {freq[-1]:.6g} Hz")
+
+    # fit in units of the deviation, so that the tone is sin(theta) itself
+    law = np.polynomial.Polynomial.fit((freq - centre_hz) / deviation_hz, value, degree, domain=[-1, 1])
+
+    theta = 2 * np.pi * np.arange(STATIC_SAMPLES) / STATIC_SAMPLES
+    lines = 2 * np.abs(np.fft.rfft(law(np.sin(theta))))[1:STATIC_HARMONICS + 1] / STATIC_SAMPLES
+    if lines[0] == 0:
+        raise MeasurementError("the fitted S-curve gives no tone")
+    share = 100 * lines / lines[0]
+    return Distortion(h2_pct=float(share[1]), h3_pct=float(share[2]),
+                      thd_pct=float(np.sqrt(np.sum(share[1:] ** 2))))
