@@ -14,7 +14,7 @@ WITH_VENV     := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 MAGIC         := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNERS       := tt slow fast
 
-.PHONY: all venv decoder layout picture main test signoff settling crossings flow montecarlo plots noisecheck clean
+.PHONY: all venv decoder layout picture main test signoff settling crossings thd flow montecarlo plots noisecheck clean
 
 all: venv decoder layout
 
@@ -101,6 +101,10 @@ settling: venv decoder layout
 # Each block's shortest bench at the crossings of the specification's ranges.
 crossings: venv decoder layout
 	$(WITH_VENV) signoff run signoff/macro/crossings.toml -j 4
+
+# The whole-macro FM tone at tt and fast, 1.15 ms each, in build/signoff/thd.
+thd: venv decoder layout
+	$(WITH_VENV) signoff run signoff/macro/thd.toml -j 2
 
 # The trim decoder through the stock flow, outside sign-off, in build/decoder/flow.
 flow: venv

@@ -165,12 +165,10 @@ def code_sources(codes, starts, vdd):
 # Deck
 # ------------------------------------------------------------------------------
 
-def staircase_deck(header, netlist, conditions, steps, amp, probes=False, scale=1.0, freq_step=FREQ_STEP):
-    starts = step_times(durations(steps, freq_step), scale)
-    ends = starts[1:]
-    average = scale * AVERAGE
-    lines = [
-        "* neper-quad whole-macro staircase",
+def macro_circuit(title, header, netlist, conditions, phase, amp, codes, starts):
+    """Title, models and the macro on its bench loads, fed by a sine of the given phase expression."""
+    return [
+        f"* {title}",
         corner_header(header, conditions),
         f'.include "{netlist}"',
         f'.include "{ROOT / "cells" / "neper_quad.spice"}"',
@@ -178,14 +176,25 @@ def staircase_deck(header, netlist, conditions, steps, amp, probes=False, scale=
         "",
         "vsup   vdd  0  {vdd}",
         "iref   vdd  iref  1u",
-        f"bif    src  0  v = {amp:g}*sin({phase_expression([step.freq_hz for step in steps], starts)})",
+        f"bif    src  0  v = {amp:g}*sin({phase})",
         f"rsrc   src  if_in  {SOURCE_OHM}",
-        *code_sources([step.code for step in steps], starts, conditions.vdd),
+        *code_sources(codes, starts, conditions.vdd),
         "xdut   vdd 0 iref if_in res code0 code1 code2 code3 code4 audio audio_ref neper_quad",
         "xres   res 0 bvd_resonator",
         "cload  audio 0 10p",
         "rload  audio audio_ref 1meg",
         "cref   audio_ref 0 10p",
+    ]
+
+
+def staircase_deck(header, netlist, conditions, steps, amp, probes=False, scale=1.0, freq_step=FREQ_STEP):
+    starts = step_times(durations(steps, freq_step), scale)
+    ends = starts[1:]
+    average = scale * AVERAGE
+    phase = phase_expression([step.freq_hz for step in steps], starts)
+    lines = [
+        *macro_circuit("neper-quad whole-macro staircase", header, netlist, conditions, phase, amp,
+                       [step.code for step in steps], starts),
         f".save v(audio) v(audio_ref) i(vsup) v({TAIL_NODE}) "
         + " ".join(f"v({node})" for node in PROBE_NODES.values()),
         ".control",
@@ -241,3 +250,43 @@ def read_probes(path, freq_hz, end):
         found[name] = harmonics(time[keep], columns[name][keep], freq_hz, cycles=20)
         found[name]["peak"] = float(np.ptp(columns[name][keep])) / 2
     return found
+
+
+# ------------------------------------------------------------------------------
+# FM tone
+# ------------------------------------------------------------------------------
+
+# The tone starts with the supply, and 150 us take the coupling capacitors,
+# the drive's gate couplings and the buffer well past their settling before
+# the last whole period of the tone. The record starts 2 us early, because
+# its first saved point falls just after the start that tran is given.
+TONE_HZ     = 1e3
+TONE_SETTLE = 150e-6
+TONE_MARGIN = 2e-6
+
+
+def tone_phase(carrier_hz, deviation_hz, tone_hz=TONE_HZ):
+    """Phase whose frequency is carrier + deviation * sin(2 pi tone t)."""
+    return (f"6.283185307179586*{carrier_hz:.9g}*time"
+            f"-{deviation_hz / tone_hz:.9g}*cos(6.283185307179586*{tone_hz:.9g}*time)")
+
+
+def tone_deck(header, netlist, conditions, code, amp, deviation_hz, carrier_hz=CENTRE_HZ, tone_hz=TONE_HZ,
+              settle=TONE_SETTLE):
+    end = settle + 1 / tone_hz
+    lines = [
+        *macro_circuit("neper-quad whole-macro FM tone", header, netlist, conditions,
+                       tone_phase(carrier_hz, deviation_hz, tone_hz), amp, [code], [0.0]),
+        ".save v(audio) v(audio_ref)",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        f"tran {MAX_STEP:g} {end:.9g} {settle - TONE_MARGIN:.9g} {MAX_STEP:g}",
+        "let vout = v(audio) - v(audio_ref)",
+        "wrdata tone.txt vout",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)

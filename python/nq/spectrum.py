@@ -75,3 +75,36 @@ def crossing_slope(time_s, volts, freq_hz, cycles=None):
         raise MeasurementError(f"{edges.size} zero crossings in {count} periods, about {2 * count} expected")
     slopes = (volts[edges + 1] - volts[edges]) / (time_s[edges + 1] - time_s[edges])
     return float(np.mean(np.abs(slopes)))
+
+
+# ------------------------------------------------------------------------------
+# Tone of a record
+# ------------------------------------------------------------------------------
+
+def record_lines(time_s, volts, freq_hz, orders=range(1, 11)):
+    """Peak amplitude of each order over the last whole period of a record.
+
+    The integral runs by the trapezoidal rule on the record's own samples,
+    not on a resampled grid, so that IF ripple far above the tone averages
+    out instead of folding into it."""
+    time_s = np.asarray(time_s, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time_s.shape != volts.shape or time_s.ndim != 1:
+        raise MeasurementError("time and voltage must be one-dimensional and of equal length")
+    if time_s.size < 16 or not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(volts))):
+        raise MeasurementError("record is too short or holds non-finite samples")
+    if not np.all(np.diff(time_s) > 0):
+        raise MeasurementError("time must rise at every sample")
+    if not (np.isfinite(freq_hz) and freq_hz > 0):
+        raise MeasurementError(f"frequency {freq_hz!r} is not a positive number")
+    period = 1 / freq_hz
+    start = time_s[-1] - period
+    if start < time_s[0] - 1e-9 * period:
+        raise MeasurementError(f"record spans {time_s[-1] - time_s[0]:.6g} s, less than one period of {period:.6g} s")
+
+    inside = time_s > start
+    time = np.concatenate([[start], time_s[inside]])
+    wave = np.concatenate([[np.interp(start, time_s, volts)], volts[inside]])
+    phase = 2 * np.pi * freq_hz * (time - start)
+    return {order: float(2 * abs(np.trapezoid(wave * np.exp(-1j * order * phase), time)) / period)
+            for order in orders}
