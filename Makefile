@@ -98,7 +98,8 @@ settling: venv decoder layout
 	done; wait
 	PYTHONPATH=python $(VENV)/bin/python -m nq.settling build/settling/usual build/settling/long
 
-# Each block's shortest bench at the crossings of the specification's ranges.
+# Each block's shortest bench and the model bench at the crossings of the
+# specification's ranges.
 crossings: venv decoder layout
 	$(WITH_VENV) signoff run signoff/macro/crossings.toml -j 4
 
@@ -127,11 +128,13 @@ plots: venv decoder layout
 	  build/montecarlo/samples.csv doc/centre_histogram.png
 	PYTHONPATH=python $(VENV)/bin/python -m nq.plots draw-model $(MODEL_CURVES) doc/model_curves.png
 
-# The model's port noise against whole-macro transients at tt with seeded
-# noise sources at both port inputs, in build/noisecheck. The trim code is
-# the search's, or the one given as NQ_TRIM_CODE=N on the command line.
+# The model's port noise against whole-macro transients at tt and fast with
+# seeded noise sources at both port inputs, in build/noisecheck. The target
+# fails where the two differ by more than 1 dB and twice the transient's
+# spread. The trim code is the search's, or the one given as NQ_TRIM_CODE=N
+# on the command line, which then holds at both corners.
 noisecheck: venv decoder layout
-	$(WITH_VENV) signoff sim signoff/macro/noisecheck.toml noisecheck --corner tt --out build/noisecheck
+	$(WITH_VENV) signoff sim signoff/macro/noisecheck.toml noisecheck --corner tt,fast -j 2 --out build/noisecheck
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@
 
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +22,7 @@ from nq.spice import SimulationError
 CASES = Path(__file__).parent / "cases" / "noisecheck"
 CARRIER = 10.7e6
 TT = Conditions(vdd=1.8, temp=27.0)
+FAST = Conditions(vdd=1.98, temp=70.0)
 
 # white record: 2^16 samples at the carrier period put about 370 bins in the
 # band read, so its mean density spreads by about 5%
@@ -275,22 +277,161 @@ def test_density_held_below_a_frequency():
 # Comparison
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("transient, model, ratio, agrees", [
-    (2e-8, 1e-8, 10 * math.log10(2), False),
-    (1e-8, 2e-8, -10 * math.log10(2), False),
-    (1.2e-8, 1e-8, 10 * math.log10(1.2), True),
-    (1e-8, 1.2e-8, -10 * math.log10(1.2), True),
+@pytest.mark.parametrize("transient, model, spread, ratio, agrees", [
+    (2e-8, 1e-8, 0.0, 10 * math.log10(2), False),
+    (1e-8, 2e-8, 0.0, -10 * math.log10(2), False),
+    (2e-8, 1e-8, 1.0, 10 * math.log10(2), False),
+    (2e-8, 1e-8, 1.01, 10 * math.log10(2), True),
+    (1e-8, 2e-8, 1.01, -10 * math.log10(2), True),
+    (1.2e-8, 1e-8, 0.0, 10 * math.log10(1.2), True),
+    (1e-8, 1.2e-8, 0.0, -10 * math.log10(1.2), True),
 ])
-def test_comparison_in_both_orders(transient, model, ratio, agrees):
-    found = compare(transient, model)
+def test_comparison_in_both_orders(transient, model, spread, ratio, agrees):
+    found = compare(transient, model, spread)
     assert found.ratio_db == near(ratio, 1e-12)
+    assert found.allowed_db == near(1.0 + 2 * spread, 1e-12)
+    assert found.margin_db == pytest.approx(1.0 + 2 * spread - abs(ratio), abs=1e-12)
     assert found.agrees is agrees
 
 
-@pytest.mark.parametrize("transient, model", [(0.0, 1e-8), (1e-8, -1e-8), (math.nan, 1e-8), ("1e-8", 1e-8)])
-def test_garbled_powers_fail(transient, model):
+@pytest.mark.parametrize("transient, model, spread", [
+    (0.0, 1e-8, 0.5), (1e-8, -1e-8, 0.5), (math.nan, 1e-8, 0.5), ("1e-8", 1e-8, 0.5),
+    (1e-8, 1e-8, math.nan), (1e-8, 1e-8, -0.1), (1e-8, 1e-8, None),
+])
+def test_garbled_powers_fail(transient, model, spread):
     with pytest.raises(MeasurementError):
-        compare(transient, model)
+        compare(transient, model, spread)
+
+
+# ------------------------------------------------------------------------------
+# Verdict of the bench
+# ------------------------------------------------------------------------------
+
+# Five runs of eight bins each, as the bench reads them, with densities near
+# those of the run at tt: 1.1e-13 V^2/Hz with the sources, 1e-16 without.
+BINS = 8e3 * np.arange(1, 9)
+QUIET = 1e-16
+NOISY = 1.1e-13
+RUNS = 5
+PORT = (NOISY - QUIET) * (15e3 - 20)
+SPREAD = 10 * math.log10(1 + NOISY / math.sqrt(RUNS * BINS.size) / (NOISY - QUIET))
+ALLOWED = 1.0 + 2 * SPREAD
+
+
+def flat_band(density, bins=BINS):
+    return noisecheck.Band(bins.copy(), np.full(bins.size, density, dtype=float), 8e3)
+
+
+def reading_at(ratio_db, noisy=None, quiet=None):
+    """A reading whose transient lies ratio_db above the model."""
+    noisy = [flat_band(NOISY) for _ in range(RUNS)] if noisy is None else noisy
+    return noisecheck.read_port_noise(quiet or flat_band(QUIET), noisy, PORT / 10 ** (ratio_db / 10))
+
+
+def printed(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+def test_reading_of_known_densities():
+    found = reading_at(0.0)
+    assert SPREAD == near(0.638, 0.01)
+    assert found.count == 40
+    assert found.port_density == near(NOISY - QUIET, 1e-12)
+    assert found.comparison.transient_v2 == near(PORT, 1e-12)
+    assert found.comparison.spread_db == near(SPREAD, 1e-12)
+    assert found.comparison.allowed_db == near(ALLOWED, 1e-12)
+    assert found.tilt_db == pytest.approx(0.0, abs=1e-12) and found.scatter_db == pytest.approx(0.0, abs=1e-12)
+
+
+# Just outside and just inside the allowance on both sides, the transient at
+# twice and at half the model, and the points that a missing spread term, a
+# single spread and three spreads would each judge otherwise.
+@pytest.mark.parametrize("ratio, agrees", [
+    (ALLOWED + 0.02, False),
+    (-ALLOWED - 0.02, False),
+    (ALLOWED - 0.02, True),
+    (-ALLOWED + 0.02, True),
+    (10 * math.log10(2), False),
+    (-10 * math.log10(2), False),
+    (1.5, True),
+    (1.0 + 1.5 * SPREAD, True),
+    (-1.0 - 1.5 * SPREAD, True),
+    (1.0 + 2.5 * SPREAD, False),
+])
+def test_bench_fails_where_the_transient_and_the_model_disagree(ratio, agrees, capsys):
+    reading = reading_at(ratio)
+    if agrees:
+        noisecheck.conclude(reading)
+    else:
+        with pytest.raises(MeasurementError, match="against the model"):
+            noisecheck.conclude(reading)
+    figures = printed(capsys.readouterr().out)
+    assert figures["ratio_db"] == pytest.approx(ratio, abs=1e-5)
+    assert figures["allowed_db"] == pytest.approx(ALLOWED, abs=1e-5)
+    assert figures["agree_margin_db"] == pytest.approx(ALLOWED - abs(ratio), abs=1e-5)
+    assert figures["agree"] == int(agrees)
+    assert figures["port_noise_uv"] == near(math.sqrt(PORT) * 1e6, 1e-5)
+    assert figures["bins"] == 40
+
+
+def test_disagreement_ends_the_command_with_an_error(monkeypatch):
+    monkeypatch.setattr(noisecheck, "bench", lambda segments, record_s: noisecheck.conclude(reading_at(3.0)))
+    with pytest.raises(SystemExit) as stop:
+        noisecheck.main([])
+    assert "noise check failed" in str(stop.value.code)
+    monkeypatch.setattr(noisecheck, "bench", lambda segments, record_s: noisecheck.conclude(reading_at(0.3)))
+    assert noisecheck.main([]) == 0
+
+
+def test_configuration_judges_the_printed_margin_at_the_locked_corners(capsys):
+    root = Path(__file__).parent.parent
+    config = tomllib.loads((root / "signoff" / "macro" / "noisecheck.toml").read_text())
+    locked = tomllib.loads((root / "signoff" / "neper_quad.limits.toml").read_text())
+    corners = {corner["name"]: corner for corner in config["corner"]}
+    assert sorted(corners) == ["fast", "tt"]
+    for corner in locked["corner"]:
+        if corner["name"] in corners:
+            assert corners[corner["name"]] == corner
+
+    noisecheck.conclude(reading_at(0.0))
+    figures = printed(capsys.readouterr().out)
+    judged = [row for row in config["spec"] if not row.get("stretch")]
+    assert [(row["figure"], row["min"]) for row in judged] == [("noisecheck.agree_margin_db", 0)]
+    assert "agree_margin_db" in figures and "corners" not in judged[0]
+
+
+def test_bench_fails_on_a_tilted_band():
+    rising = [noisecheck.Band(BINS.copy(), np.r_[np.full(4, NOISY), np.full(4, 3 * NOISY)], 8e3)
+              for _ in range(RUNS)]
+    reading = noisecheck.read_port_noise(flat_band(QUIET), rising, 2 * NOISY * (15e3 - 20))
+    assert reading.comparison.agrees
+    with pytest.raises(MeasurementError, match="not flat"):
+        noisecheck.conclude(reading)
+
+
+def garbled(band, index, value):
+    density = band.v2_per_hz.copy()
+    density[index] = value
+    return noisecheck.Band(band.freq_hz, density, band.resolution_hz)
+
+
+@pytest.mark.parametrize("noisy, quiet, model", [
+    ([], None, PORT),
+    ([flat_band(NOISY)], None, PORT),
+    ([flat_band(NOISY)] * 4 + [garbled(flat_band(NOISY), 3, math.nan)], None, PORT),
+    ([flat_band(NOISY)] * 4 + [garbled(flat_band(NOISY), 3, -1e-13)], None, PORT),
+    ([flat_band(NOISY)] * 4 + [flat_band(NOISY, BINS + 8e3)], None, PORT),
+    ([flat_band(NOISY)] * 4 + [None], None, PORT),
+    ([flat_band(QUIET)] * RUNS, None, PORT),
+    (None, flat_band(2 * NOISY), PORT),
+    (None, None, math.nan),
+    (None, None, 0.0),
+    (None, None, "1e-9"),
+])
+def test_missing_or_garbled_readings_fail(noisy, quiet, model):
+    noisy = [flat_band(NOISY) for _ in range(RUNS)] if noisy is None else noisy
+    with pytest.raises(MeasurementError):
+        noisecheck.read_port_noise(quiet or flat_band(QUIET), noisy, model)
 
 
 # ------------------------------------------------------------------------------
@@ -328,6 +469,18 @@ def test_sources_deck_refers_both_runs_to_the_sources():
     assert "noise v(xcore.lo_qp,xcore.lo_qn) vnoise_lo dec" in text
     assert "noise v(xcore.rf_qp,xcore.rf_qn) vnoise_rf dec" in text
     assert "vnoise_lo nq_noise_lo 0 dc 0 ac 0" in text and text.count("vtop dec") == 0
+
+
+@pytest.mark.parametrize("corner", [TT, FAST])
+def test_decks_take_the_corner_supply_and_temperature(corner):
+    sources = noisecheck.file_source("noise", ["nq_noise_lo", "nq_noise_rf"], "noise.txt")
+    for text in (noisecheck.sources_deck("* header", "/nowhere/netlist.spice", corner),
+                 noisecheck.transient_deck("* header", "/nowhere/netlist.spice", corner, 17, 134e-6, sources)):
+        assert re.search(rf"(?m)^\.temp {corner.temp:g}$", text)
+        assert re.search(rf"(?m)^\.param vdd={corner.vdd:g}$", text)
+        other = FAST if corner == TT else TT
+        assert not re.search(rf"(?m)^\.temp {other.temp:g}$", text)
+    assert re.search(rf"(?m)^vcode0\s+cdrv0\s+0\s+{corner.vdd:g}$", text)
 
 
 def test_transient_deck_runs_one_step_with_its_sources():

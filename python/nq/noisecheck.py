@@ -36,6 +36,7 @@ SEGMENTS      = 5
 READ_BAND_HZ  = (5e3, 65e3)
 DROP_DB       = 30.0
 AGREE_DB      = 1.0
+SPREADS       = 2.0
 FLAT_SIGMAS   = 3.0
 WORKERS       = 2
 PORTS         = ("lo", "rf")
@@ -389,10 +390,14 @@ def run_timed(text, folder, name, outputs, timeout_s):
 # Comparison
 # ------------------------------------------------------------------------------
 
+# The model may lie AGREE_DB plus SPREADS times the transient figure's spread
+# away before the two are taken to disagree, because the transient figure
+# scatters by that spread itself.
 @dataclass(frozen=True)
 class Comparison:
     transient_v2: float
     model_v2: float
+    spread_db: float
     limit_db: float = AGREE_DB
 
     @property
@@ -400,17 +405,32 @@ class Comparison:
         return 10 * math.log10(self.transient_v2 / self.model_v2)
 
     @property
+    def allowed_db(self):
+        return self.limit_db + SPREADS * self.spread_db
+
+    @property
+    def margin_db(self):
+        return self.allowed_db - abs(self.ratio_db)
+
+    @property
     def agrees(self):
-        return abs(self.ratio_db) <= self.limit_db
+        return self.margin_db >= 0
 
 
-def compare(transient_v2, model_v2, limit_db=AGREE_DB):
+def _finite(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MeasurementError(f"{name} {value!r} is not a finite number")
+    return float(value)
+
+
+def compare(transient_v2, model_v2, spread_db, limit_db=AGREE_DB):
     for name, value in (("transient port noise", transient_v2), ("model port noise", model_v2)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise MeasurementError(f"{name} {value!r} is not a finite number")
-        if value <= 0:
+        if _finite(name, value) <= 0:
             raise MeasurementError(f"{name} is {value:g} V^2, not positive")
-    return Comparison(float(transient_v2), float(model_v2), limit_db)
+    for name, value in (("spread", spread_db), ("allowance", limit_db)):
+        if _finite(name, value) < 0:
+            raise MeasurementError(f"{name} is {value:g} dB, not zero or more")
+    return Comparison(float(transient_v2), float(model_v2), float(spread_db), float(limit_db))
 
 
 def read_droop_db(buffer, freq_hz, band_hz=AUDIO_BAND_HZ):
@@ -426,6 +446,88 @@ def spread_db(noisy_density, count, port_density):
     if count < 1 or port_density <= 0:
         raise MeasurementError("no bins or no port noise to spread")
     return 10 * math.log10(1 + noisy_density / math.sqrt(count) / port_density)
+
+
+@dataclass(frozen=True)
+class Reading:
+    freq_hz: np.ndarray
+    quiet_density: float
+    noisy_density: float
+    port_density: float
+    count: int
+    scatter_db: float
+    tilt_db: float
+    tilt_limit_db: float
+    comparison: Comparison
+
+
+def read_port_noise(quiet, noisy, model_v2):
+    """Port noise of the runs with sources less the quiet run's, against the model's."""
+    noisy = list(noisy)
+    if len(noisy) < 2:
+        raise MeasurementError(f"{len(noisy)} runs with sources, two or more are needed for their scatter")
+    for band in [quiet, *noisy]:
+        if not isinstance(band, Band):
+            raise MeasurementError(f"{band!r} is not a band spectrum")
+        if not np.array_equal(band.freq_hz, quiet.freq_hz) or band.v2_per_hz.shape != quiet.freq_hz.shape:
+            raise MeasurementError("the runs were not read at the same bins")
+        if not np.all(np.isfinite(band.v2_per_hz)) or np.any(band.v2_per_hz < 0):
+            raise MeasurementError("a band holds a density that is negative or not finite")
+
+    # noise bins of every run with sources, less the quiet run's
+    noisy_v2 = np.concatenate([band.v2_per_hz for band in noisy])
+    noisy_density = float(np.mean(noisy_v2))
+    port_density = noisy_density - quiet.density
+    if port_density <= 0:
+        raise MeasurementError("the runs with sources read no more noise than the quiet run")
+    segment_densities = np.array([band.density for band in noisy]) - quiet.density
+    scatter = float(np.std(segment_densities, ddof=1) / math.sqrt(len(noisy)))
+
+    half = quiet.count // 2
+    each = np.array([band.v2_per_hz - quiet.v2_per_hz for band in noisy])
+    tilt_db, tilt_sigma = tilt(each[:, :half].ravel(), each[:, half:].ravel())
+
+    spread = spread_db(noisy_density, noisy_v2.size, port_density)
+    return Reading(freq_hz=quiet.freq_hz, quiet_density=quiet.density, noisy_density=noisy_density,
+                   port_density=port_density, count=int(noisy_v2.size),
+                   scatter_db=10 * math.log10(1 + scatter / port_density), tilt_db=tilt_db,
+                   tilt_limit_db=10 * math.log10(1 + FLAT_SIGMAS * tilt_sigma),
+                   comparison=compare(audio_power(port_density), model_v2, spread))
+
+
+def conclude(reading):
+    """Print the reading, then fail where the model disagrees or the band read is not flat."""
+    result = reading.comparison
+    say = benches.say
+    say("bins", reading.count)
+    say("quiet_density_nv_rthz", math.sqrt(reading.quiet_density) * 1e9)
+    say("noisy_density_nv_rthz", math.sqrt(reading.noisy_density) * 1e9)
+    say("quiet_audio_uv", math.sqrt(audio_power(reading.quiet_density)) * 1e6)
+    say("noisy_audio_uv", math.sqrt(audio_power(reading.noisy_density)) * 1e6)
+    say("port_noise_uv", math.sqrt(result.transient_v2) * 1e6)
+    say("spread_db", result.spread_db)
+    say("scatter_db", reading.scatter_db)
+    say("tilt_db", reading.tilt_db)
+    say("tilt_limit_db", reading.tilt_limit_db)
+    say("model_port_uv", math.sqrt(result.model_v2) * 1e6)
+    say("ratio_db", result.ratio_db)
+    say("allowed_db", result.allowed_db)
+    say("agree_margin_db", result.margin_db)
+    say("agree", int(result.agrees))
+    print("# port_noise_uv: audio-band power of the runs with sources less the quiet run's, from the mean "
+          f"density over {reading.freq_hz[0] / 1e3:.3g} to {reading.freq_hz[-1] / 1e3:.3g} kHz times the "
+          "audio band's width")
+
+    failures = []
+    if not result.agrees:
+        failures.append(f"the transients read {result.ratio_db:+.2f} dB against the model, beyond the "
+                        f"{result.allowed_db:.2f} dB allowed ({result.limit_db:g} dB and {SPREADS:g} times "
+                        f"the {result.spread_db:.2f} dB spread)")
+    if abs(reading.tilt_db) > reading.tilt_limit_db:
+        failures.append(f"the output density is not flat over the band read: the upper half is "
+                        f"{reading.tilt_db:+.2f} dB against the lower")
+    if failures:
+        raise MeasurementError(", and ".join(failures))
 
 
 # ------------------------------------------------------------------------------
@@ -558,27 +660,12 @@ def bench(segments, record_s):
                 and np.allclose(getattr(found, f"{port}_in_v2_per_hz"), referred, rtol=1e-9, atol=0)):
             raise MeasurementError(f"the model's {port} port noise differs from the run that sized the sources")
 
-    # transient: noise bins of every segment, less the quiet run's
-    noisy_v2 = np.concatenate([run.band.v2_per_hz for run in noisy])
-    count = noisy_v2.size
-    noisy_density = float(np.mean(noisy_v2))
-    port_density = noisy_density - quiet.band.density
-    if port_density <= 0:
-        raise MeasurementError("the runs with sources read no more noise than the quiet run")
-    transient_v2 = audio_power(port_density)
-    segment_densities = np.array([run.band.density for run in noisy]) - quiet.band.density
-    scatter = float(np.std(segment_densities, ddof=1) / math.sqrt(len(noisy)))
-
-    freq = quiet.band.freq_hz
-    half = freq.size // 2
-    each = np.array([run.band.v2_per_hz - quiet.band.v2_per_hz for run in noisy])
-    tilt_db, tilt_sigma = tilt(each[:, :half].ravel(), each[:, half:].ravel())
-
     # model, at the transient's code and at its own
     budget = model.noise_budget(macro_model, code)
-    result = compare(transient_v2, budget.lo_port + budget.rf_port)
+    reading = read_port_noise(quiet.band, [run.band for run in noisy], budget.lo_port + budget.rf_port)
     own_code = macro_model.trim_code()
     own = model.noise_budget(macro_model, own_code)
+    freq = reading.freq_hz
     droop = read_droop_db(macro_model.buffer, freq)
 
     say = benches.say
@@ -593,22 +680,9 @@ def bench(segments, record_s):
     say("record_us", record_s * 1e6)
     say("read_low_khz", freq[0] / 1e3)
     say("read_high_khz", freq[-1] / 1e3)
-    say("bins", count)
-    say("quiet_density_nv_rthz", math.sqrt(max(quiet.band.density, 0)) * 1e9)
-    say("noisy_density_nv_rthz", math.sqrt(noisy_density) * 1e9)
-    say("quiet_audio_uv", math.sqrt(audio_power(quiet.band.density)) * 1e6)
-    say("noisy_audio_uv", math.sqrt(audio_power(noisy_density)) * 1e6)
-    say("port_noise_uv", math.sqrt(transient_v2) * 1e6)
-    say("spread_db", spread_db(noisy_density, count, port_density))
-    say("scatter_db", 10 * math.log10(1 + scatter / port_density))
     say("read_droop_db", droop)
-    say("tilt_db", tilt_db)
-    say("tilt_limit_db", 10 * math.log10(1 + FLAT_SIGMAS * tilt_sigma))
     say("model_lo_port_uv", math.sqrt(budget.lo_port) * 1e6)
     say("model_rf_port_uv", math.sqrt(budget.rf_port) * 1e6)
-    say("model_port_uv", math.sqrt(result.model_v2) * 1e6)
-    say("ratio_db", result.ratio_db)
-    say("agree", int(result.agrees))
     say("model_trim_code", own_code)
     say("model_own_lo_port_uv", math.sqrt(own.lo_port) * 1e6)
     say("model_own_rf_port_uv", math.sqrt(own.rf_port) * 1e6)
@@ -621,12 +695,7 @@ def bench(segments, record_s):
     say("wall_s", time.monotonic() - started)
     for run in noisy:
         print(f"# {run.name}: seeds {', '.join(str(seed) for seed in run.seeds)}")
-    print("# port_noise_uv: audio-band power of the runs with sources less the quiet run's, from the mean "
-          f"density over {freq[0] / 1e3:.3g} to {freq[-1] / 1e3:.3g} kHz times the audio band's width")
-
-    if abs(tilt_db) > 10 * math.log10(1 + FLAT_SIGMAS * tilt_sigma):
-        raise MeasurementError(f"the output density is not flat over the band read: the upper half is "
-                               f"{tilt_db:+.2f} dB against the lower")
+    conclude(reading)
 
 
 def main(argv):
