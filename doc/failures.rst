@@ -477,9 +477,23 @@ searched code 17, were read as the output's mean density over 8 to 64 kHz,
 narrow for records of this length, and the buffer's response over those
 bins lies 0.2 dB below its audio-band level. The transients gave 41.1 uV
 of port noise in the audio band and the model's LO and RF terms 39.0 uV
-together, 0.45 dB apart, within the 1 dB that the check allows. The
-quiet run's own floor was 1.2 uV. The check took 4,034 s of CPU and
-36 minutes on this machine with two runs at once.
+together, 0.45 dB apart. The quiet run's own floor was 1.2 uV. The check
+took 4,034 s of CPU and 36 minutes on this machine with two runs at once.
+
+That run only printed whether the two agreed, and its rows were printed
+stretch rows, so a transient 3 dB above the model would have ended the
+bench without an error. The check now fails where the two differ by more
+than 1 dB plus twice the transient figure's spread, which came to 2.28 dB
+for that run's spread of 0.64 dB, so the run on commit 53a6fbd lies
+1.83 dB inside it (worked out from the figures that it printed, not
+simulated again). The bench prints the allowance as allowed_db and the
+margin as agree_margin_db, which a row of its configuration holds at 0 or
+more, and exits with an error after printing its figures where the margin
+is negative. It runs at tt and fast side by side, because S/N is least at
+fast. There the port amplifiers' output density falls 30 dB by 127 MHz,
+so the sources are sampled every 3.9 ns and carry 39.9 nV per root hertz
+at 10.7 MHz for both ports (the two port noise runs alone at fast, on the
+cells of commit 6fd7afc).
 
 The density had to be placed where .noise refers it. The model's port
 terms refer their input noise to the bridge top, which drives both

@@ -118,8 +118,8 @@ sweep of the IF over 10.625 to 10.775 MHz, and prints the sweep.
     make main
 
 The tests are the known-answer tests of the trim search, the production
-trim and its Monte Carlo readback, the sweep, drive and settling
-measurements, the harmonic, phase and edge-rate estimates, the block
+trim and its Monte Carlo readback, the sweep, distortion, drive and settling
+measurements, the FM tone's distortion, the harmonic, phase and edge-rate estimates, the block
 readback, the model's parameter extraction and figures, the noise check's
 sources and spectra, the decoder's report parsers and benches,
 the datasheet table and plots, the deck builder and the ngspice runner.
@@ -140,9 +140,10 @@ targets are listed below.
 | make montecarlo | the production trim on 100 fixed-seed mismatch samples at tt (signoff/macro/montecarlo.toml), with its table and summary in build/montecarlo |
 | make plots | the datasheet's curves in doc/ (python/nq/plots.py, signoff/macro/plots.toml) and the input impedance |
 | make settling | the sweep bench at every corner as in CI and with steps three times as long, and their comparison |
-| make crossings | each block's shortest bench at the crossings of the specification's ranges (signoff/macro/crossings.toml) |
+| make crossings | each block's shortest bench and the model bench at the crossings of the specification's ranges (signoff/macro/crossings.toml) |
+| make thd | the whole-macro FM tone at 31 mV, 75 kHz deviation and 1 kHz, 1.15 ms at the trimmed code, at tt and fast (signoff/macro/thd.toml, python/nq/tone.py) |
 | make picture | writes doc/nq_core.png from the drawn core (layout/render.py) |
-| make noisecheck | the model's port noise against whole-macro transients at tt with seeded noise at both port inputs (signoff/macro/noisecheck.toml, python/nq/noisecheck.py), in build/noisecheck |
+| make noisecheck | the model's port noise against whole-macro transients at tt and fast with seeded noise at both port inputs (signoff/macro/noisecheck.toml, python/nq/noisecheck.py), in build/noisecheck; it fails where the two differ by more than 1 dB plus twice the transient's spread |
 
 The production trim is `python3 -m nq.production`, run from a file of
 measured outputs or under signoff from the whole-macro simulation
