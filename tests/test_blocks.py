@@ -143,6 +143,130 @@ def test_staircase_ramps_at_each_step_start():
 
 
 # ------------------------------------------------------------------------------
+# Harmonics of a step
+# ------------------------------------------------------------------------------
+
+def harmonic_record(shares, freq=FREQ, phase=0.6, start=2e-6, points=4000):
+    """A 12 mV fundamental at phase with each order's share, from start for 7 periods."""
+    time = start + np.linspace(0, 7 / freq, points)
+    theta = 2 * np.pi * freq * time
+    first = 0.012 * np.exp(1j * phase)
+    volts = 0.9 + np.real(first * np.exp(1j * theta))
+    for order, share in shares.items():
+        volts += np.real(share * 0.012 * np.exp(1j * order * phase) * np.exp(1j * order * theta))
+    return time, volts
+
+
+@pytest.mark.parametrize("phase", [0.0, 1.1, -2.7])
+def test_harmonic_shares_are_read_against_the_fundamental(phase):
+    h2, h3 = 0.04 * np.exp(2.9j), 0.016 * np.exp(-0.6j)
+    time, volts = harmonic_record({2: h2, 3: h3}, phase=phase)
+    found = blocks.harmonic_shares(time, volts, time[-1], FREQ)
+    assert found == pytest.approx([h2, h3], abs=1e-5)
+
+
+def test_harmonic_shares_catch_a_doubled_harmonic_and_a_reversed_sign():
+    h3 = 0.016 * np.exp(-0.6j)
+    time, volts = harmonic_record({3: h3})
+    _, doubled = harmonic_record({3: 2 * h3})
+    _, reversed_sign = harmonic_record({3: -h3})
+    once = blocks.harmonic_shares(time, volts, time[-1], FREQ, orders=(3,))[0]
+    assert blocks.harmonic_shares(time, doubled, time[-1], FREQ, orders=(3,))[0] == pytest.approx(2 * once, abs=1e-5)
+    assert blocks.harmonic_shares(time, reversed_sign, time[-1], FREQ, orders=(3,))[0] == pytest.approx(-once,
+                                                                                                        abs=1e-5)
+    assert blocks.harmonic_shares(time, volts, time[-1], FREQ, orders=(2,))[0] == pytest.approx(0, abs=1e-5)
+
+
+def test_harmonic_shares_of_a_flat_record_fail():
+    time = np.linspace(0, 7 / FREQ, 2000)
+    with pytest.raises(MeasurementError, match="no fundamental"):
+        blocks.harmonic_shares(time, np.full(time.size, 0.9), time[-1], FREQ)
+
+
+@pytest.mark.parametrize("freq", [10.625e6, 10.775e6])
+def test_step_frequency_from_the_crossings(freq):
+    time = np.linspace(0, 7 / freq, 5000)
+    volts = 0.031 * np.sin(2 * np.pi * freq * time + 0.3)
+    assert blocks.step_frequency(time, volts, time[-1], freq) == pytest.approx(freq, rel=1e-5)
+    assert blocks.step_frequency(time, volts, time[-1], 10.7e6) == pytest.approx(freq, rel=1e-5)
+
+
+def test_step_frequency_of_a_silent_step_fails():
+    time = np.linspace(0, 7 / FREQ, 5000)
+    with pytest.raises(MeasurementError, match="crossings"):
+        blocks.step_frequency(time, np.zeros(time.size), time[-1], FREQ)
+
+
+def test_limiter_plan_reads_the_centre_on_the_staircase_and_ends_in_the_band_edges():
+    levels, freqs, lengths = blocks.limiter_plan()
+    assert levels[:-2] == blocks.LEVELS_V and levels[-2:] == [31e-3, 31e-3]
+    assert freqs[-2:] == [10.625e6, 10.775e6] and set(freqs[:-2]) == {blocks.CENTRE_HZ}
+    assert len(lengths) == len(levels)
+    steps = blocks.harmonic_steps()
+    assert [freqs[step] for step in steps] == blocks.HARMONIC_HZ == [10.625e6, 10.700e6, 10.775e6]
+    assert [levels[step] for step in steps] == [31e-3] * 3
+    assert steps[1] == blocks.LEVELS_V.index(31e-3)
+
+
+def test_limiter_plan_without_a_step_at_the_harmonic_level_fails(monkeypatch):
+    monkeypatch.setattr(blocks, "HARMONIC_LEVEL_V", 30e-3)
+    with pytest.raises(ValueError):
+        blocks.harmonic_steps()
+
+
+def test_limiter_deck_steps_the_frequency_with_a_continuous_phase():
+    text = blocks.limiter_deck("* tt", "cells.spice", TT)
+    source = next(line for line in text.splitlines() if line.startswith("bif"))
+    start = sum(blocks.LIMITER_STEPS)
+    assert f"1.07e+07*min(max(time-0,0),{start:.6g})" in source
+    assert f"1.0625e+07*min(max(time-{start:.6g},0),{blocks.EDGE_STEPS[0]:.6g})" in source
+    assert f"1.0775e+07*max(time-{start + blocks.EDGE_STEPS[0]:.6g},0)" in source
+
+
+# ------------------------------------------------------------------------------
+# Harmonics in the comparator run
+# ------------------------------------------------------------------------------
+
+def run_harmonics(top, res):
+    steps = len(blocks.COMPARATOR_STEPS)
+    return blocks.model.RunHarmonics(freq_hz=np.full(steps, 10.7e6),
+                                     top={order: np.full(steps, value) for order, value in top.items()},
+                                     res={order: np.full(steps, value) for order, value in res.items()})
+
+
+def test_comparator_with_no_harmonics_is_the_pure_sine_run():
+    # The stored deck is the comparator run as it stood before the harmonics.
+    header = "* tt\n.temp 27\n.param vdd=1.8"
+    pure = (CASES / "comparator_pure.sp").read_text()
+    assert blocks.comparator_deck(header, "cells.spice", TT, 0.0145) == pure
+    zeros = run_harmonics({2: 0j, 3: 0j}, {2: 0j, 3: 0j})
+    assert blocks.comparator_deck(header, "cells.spice", TT, 0.0145, harmonics=zeros) == pure
+
+
+def test_comparator_sources_carry_each_harmonic_part():
+    harmonics = run_harmonics({2: 0j, 3: 0.02 - 0.01j}, {2: 0j, 3: -0.004 + 0.003j})
+    text = blocks.comparator_deck("* tt", "cells.spice", TT, 0.0145, harmonics=harmonics)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.strip()}
+
+    assert "vt2c" not in lines and "vr2s" not in lines
+    # Re(c exp(j 3 w t)) = Re(c) cos - Im(c) sin
+    assert lines["vt3c"].startswith("vt3c t3c 0 pwl(0 0.02 ")
+    assert lines["vt3s"].startswith("vt3s t3s 0 pwl(0 0.01 ")
+    assert lines["vr3c"].startswith("vr3c r3c 0 pwl(0 -0.004 ")
+    assert lines["vr3s"].startswith("vr3s r3s 0 pwl(0 -0.003 ")
+    assert "0.0145*v(size)*(sin(67230082.79*time) + v(t3c)*cos(3*67230082.79*time) + " \
+           "v(t3s)*sin(3*67230082.79*time))" in lines["btop"]
+    assert "+ 0.0145*v(size)*(v(r3c)*cos(3*67230082.79*time) + v(r3s)*sin(3*67230082.79*time))" in lines["bres"]
+
+
+def test_comparator_harmonics_of_the_wrong_length_fail():
+    harmonics = run_harmonics({3: 0.01 + 0j}, {3: 0.01 + 0j})
+    harmonics.top[3] = harmonics.top[3][:-1]
+    with pytest.raises(MeasurementError, match="steps"):
+        blocks.comparator_deck("* tt", "cells.spice", TT, 0.0145, harmonics=harmonics)
+
+
+# ------------------------------------------------------------------------------
 # Trim lines
 # ------------------------------------------------------------------------------
 
@@ -315,9 +439,12 @@ def test_summary_names_and_units():
     found = blocks.Blocks(
         input_v=levels, output_v=np.full(levels.size, 0.375), output_rad=np.full(levels.size, -1.5),
         top_v=np.full(levels.size, 0.017), top_rad=np.full(levels.size, 2.3), slew_v_per_s=2.3e7,
+        harmonic_freq_hz=np.array(blocks.HARMONIC_HZ), top_h2=np.full(3, 0.04j),
+        top_h3=np.array([0.018, 0.016, -0.014]),
         r_arm_ohm=10.4e3, r3_ohm=np.linspace(1360, 910, 32), ratio_shorted=-0.97 + 0.03j, ratio_open=0.99 - 0.05j,
         ratio_freq_hz=np.array(blocks.BRIDGE_HZ), ratio_shorted_sweep=np.zeros(3), ratio_open_sweep=np.zeros(3),
         y_res_s=9.1e-4 + 2.8e-5j, phi_set_rad=np.zeros(steps), scale=np.ones(steps), delta_rad=np.full(steps, 0.5),
+        step_freq_hz=np.linspace(10.775e6, 10.625e6, steps), lo_in_h3=np.zeros(steps), rf_in_h3=np.full(steps, 0.007),
         lo_in_v=np.full(steps, 0.0067), rf_in_v=np.full(steps, 0.0061), gilbert_v=np.linspace(-0.2, 0.1, steps),
         audio_v=np.zeros(steps), lo_out_v=np.full(steps, 0.39), rf_out_v=np.full(steps, 0.38),
         lo_delay_rad=np.full(steps, -0.84), rf_delay_rad=np.full(steps, -0.86), lo_slew_v_per_s=3.1e7,
@@ -335,6 +462,9 @@ def test_summary_names_and_units():
     assert pairs["noise_input_nv_rthz"] == pytest.approx(math.sqrt(5.2e-16) * 1e9)
     assert pairs["gilbert_138deg_mv"] == pytest.approx(found.gilbert_v[blocks.COMPARATOR_STEPS.index((138, 1.0))] * 1e3)
     assert pairs["gilbert_66deg_x0.7_mv"] == pytest.approx(found.gilbert_v[blocks.COMPARATOR_STEPS.index((66, 0.7))] * 1e3)
+    assert pairs["top_h3_10625khz_pct"] == pytest.approx(1.8) and pairs["top_h3_10775khz_deg"] == pytest.approx(180)
+    assert pairs["top_h2_10700khz_deg"] == pytest.approx(90)
+    assert pairs["step_18deg_khz"] == pytest.approx(10775) and pairs["rf_in_h3_90deg_pct"] == pytest.approx(0.7)
     assert pairs["buffer_gain_1khz"] == pytest.approx(0.675)
     assert pairs["buffer_out_low_v"] == -0.27
 
@@ -351,6 +481,10 @@ def test_summary_names_and_units():
 #   limiter.txt     v(src)      5, 10, 20 mV, a sine
 #                   v(top)      13.8, 14.5, 14.9 mV on 1.1 V, at 0.21, 0.05, -0.12 rad from v(src)
 #                   out         375 mV at -1.42, -1.47, -1.50 rad from v(src)
+#                   then two 1 us steps at 20 mV and 10.625 and 10.775 MHz. The third step
+#                   and these two are held at 64 samples a period, and v(top) carries the
+#                   shares TOP_H2 and TOP_H3 of its fundamental at 10.700, 10.625 and
+#                   10.775 MHz, which the plan reads at 20 mV.
 #   comparator.txt  steps       (78, 1.0), (90, 1.0), (90, 0.7)
 #                   lo_in       6.7, 6.7, 4.69 mV
 #                   rf_in       6.3, 6.1, 4.27 mV at 1.33, 1.54, 1.56 rad from lo_in
@@ -362,8 +496,11 @@ def test_summary_names_and_units():
 #                   out         -0.675 of the pins
 #   buffer_ac.txt   response    -0.675 behind one pole at 50 kHz
 READBACK = CASES / "readback"
-SHORT_PLANS = {"LEVELS_V": [5e-3, 10e-3, 20e-3], "LIMITER_STEPS": [1e-6] * 3,
+SHORT_PLANS = {"LEVELS_V": [5e-3, 10e-3, 20e-3], "LIMITER_STEPS": [1e-6] * 3, "HARMONIC_LEVEL_V": 20e-3,
+               "EDGE_STEPS": [1e-6] * 2,
                "COMPARATOR_STEPS": [(78, 1.0), (90, 1.0), (90, 0.7)], "COMPARATOR_TIMES": [1e-6] * 3}
+TOP_H2 = 0.042 * np.exp(1j * np.radians([170, 175, -175])) * np.array([1, 43 / 42, 1])
+TOP_H3 = np.array([0.018, 0.016, 0.0148]) * np.exp(1j * np.radians([-35, -24, -3]))
 GILBERT_CM = 1.6
 
 
@@ -395,6 +532,20 @@ def test_limiter_reads_top_and_output_phase_against_the_source(readback):
     assert found.output_v == pytest.approx([0.375] * 3, rel=0.02)
     assert found.output_rad == pytest.approx([-1.42, -1.47, -1.50], abs=1e-4)
     assert found.slew_v_per_s == pytest.approx(0.375 * OMEGA, rel=0.02)
+
+
+def test_limiter_reads_the_top_harmonics_at_each_frequency(readback):
+    found = blocks.limiter("* tt", readback / "cells.spice", readback, TT)
+
+    assert list(found.harmonic_freq_hz) == [10.625e6, 10.700e6, 10.775e6]
+    assert found.top_h2 == pytest.approx(TOP_H2, abs=2e-4)
+    assert found.top_h3 == pytest.approx(TOP_H3, abs=2e-4)
+
+
+def test_limiter_with_a_swapped_pair_of_frequencies_fails(readback):
+    shutil.copy(CASES / "limiter_swapped.txt", readback / "limiter.txt")
+    with pytest.raises(MeasurementError, match="10.625 MHz runs at 10.7750"):
+        blocks.limiter("* tt", readback / "cells.spice", readback, TT)
 
 
 def test_limiter_record_missing_its_last_step_fails(readback):

@@ -469,9 +469,11 @@ def block_record(rf_delay_low):
     return blocks.Blocks(
         input_v=levels, output_v=np.full(levels.size, 0.375), output_rad=np.full(levels.size, -1.5),
         top_v=np.array(TOP_V), top_rad=0.04 * np.log(levels / 0.01), slew_v_per_s=2.3e7,
+        harmonic_freq_hz=np.array(blocks.HARMONIC_HZ), top_h2=np.full(3, 0.04 + 0j), top_h3=np.full(3, 0.016j),
         r_arm_ohm=10.4e3, r3_ohm=np.linspace(1360, 910, 32), ratio_shorted=-0.97 + 0.03j, ratio_open=0.99 - 0.05j,
         ratio_freq_hz=np.array(blocks.BRIDGE_HZ), ratio_shorted_sweep=np.zeros(3), ratio_open_sweep=np.zeros(3),
         y_res_s=9.1e-4 + 2.8e-5j, phi_set_rad=phi, scale=scale, delta_rad=delta,
+        step_freq_hz=np.full(steps, 10.7e6), lo_in_h3=np.zeros(steps), rf_in_h3=np.zeros(steps),
         lo_in_v=np.array(LO_IN_V), rf_in_v=np.array(RF_IN_V), gilbert_v=-0.3 * np.cos(delta) * scale,
         audio_v=np.zeros(steps), lo_out_v=np.full(steps, 0.39), rf_out_v=np.full(steps, 0.38),
         lo_delay_rad=np.full(steps, -0.84), rf_delay_rad=rf_delay, lo_slew_v_per_s=3.1e7,
@@ -516,3 +518,229 @@ def test_from_blocks_keeps_the_buffer_static_transfer():
 
     assert params.buffer.static_in_v == pytest.approx(np.linspace(-0.37, 0.37, 81))
     assert params.buffer.static_out_v == pytest.approx(np.linspace(0.25, -0.25, 81))
+
+
+# ------------------------------------------------------------------------------
+# Drive harmonics in the comparator run
+# ------------------------------------------------------------------------------
+
+BAND = np.array([10.625e6, 10.700e6, 10.775e6])
+STEP_PHI = np.radians([phi for phi, _ in blocks.COMPARATOR_STEPS])
+TINY_OHM = 1e-9
+
+
+def drive(h3=(0.018, 0.016, 0.014), h2=None):
+    shares = {3: np.asarray(h3, dtype=complex)}
+    if h2 is not None:
+        shares[2] = np.asarray(h2, dtype=complex)
+    return model.Drive(freq_hz=BAND, shares=shares)
+
+
+def hand_step_freq(phi, code=15, params=None):
+    """Where pi - 2 atan(X / R3) of the ideal bridge equals phi, clamped to the band."""
+    params = params or ideal_params()
+    grid = np.linspace(BAND[0], BAND[-1], 150001)
+    phase = np.pi - 2 * np.arctan(reactance(grid) / params.bridge.r3[code])
+    return grid[np.argmin(np.abs(phase - phi))]
+
+
+def test_share_at_passes_through_the_drive_points_and_its_parabola():
+    shares = np.array([0.018 - 0.004j, 0.016, 0.015 + 0.002j])
+    found = model.share_at(model.Drive(freq_hz=BAND, shares={3: shares}), 3, np.append(BAND, 10.6625e6))
+    assert found[:3] == pytest.approx(shares, abs=1e-12)
+    # the parabola through the three points, a quarter of the band from the low edge
+    assert found[3] == pytest.approx(0.375 * shares[0] + 0.75 * shares[1] - 0.125 * shares[2], abs=1e-12)
+
+
+def test_each_step_stands_for_the_frequency_of_its_port_phase():
+    # With no drive resistance and no shunts, tap A is half the top and each
+    # step's port phase is the phase it sets.
+    found = model.run_harmonics(ideal_params().bridge, drive(), 15, STEP_PHI, TINY_OHM, 15)
+    expected = [hand_step_freq(phi) for phi in STEP_PHI]
+    assert found.freq_hz == pytest.approx(expected, abs=2.0)
+    assert found.freq_hz[blocks.COMPARATOR_STEPS.index((90, 1.0))] == pytest.approx(model.CENTRE_HZ, abs=2.0)
+    assert found.freq_hz[0] == BAND[-1] and found.freq_hz[12] == BAND[0]
+
+
+def test_the_trimmed_code_moves_the_step_frequencies():
+    at_15 = model.run_harmonics(ideal_params().bridge, drive(), 15, STEP_PHI, TINY_OHM, 15)
+    at_20 = model.run_harmonics(ideal_params().bridge, drive(), 20, STEP_PHI, TINY_OHM, 15)
+    middle = blocks.COMPARATOR_STEPS.index((90, 1.0))
+    assert at_20.freq_hz[middle] == pytest.approx(hand_step_freq(np.pi / 2, code=20), abs=2.0)
+    assert at_20.freq_hz[middle] < at_15.freq_hz[middle] - 5e3
+
+
+def test_harmonic_sources_are_the_shares_on_the_run_fundamental_and_tap_b():
+    # The top source is sin, the cosine phasor -j, so the third harmonic's
+    # share h lands on the top as h (-j)^3 = j h, and on res through tap B.
+    params = ideal_params()
+    shares = np.array([0.018 - 0.004j, 0.016 + 0.001j, 0.014 + 0.003j])
+    found = model.run_harmonics(params.bridge, model.Drive(freq_hz=BAND, shares={3: shares}), 15, STEP_PHI,
+                                TINY_OHM, 15)
+    share = model.share_at(model.Drive(freq_hz=BAND, shares={3: shares}), 3, found.freq_hz)
+    assert found.top[3] == pytest.approx(1j * share, abs=1e-12)
+    assert found.res[3] == pytest.approx(tap_b(params.bridge, 3 * found.freq_hz, 15) * 1j * share, abs=1e-12)
+    assert found.top[3][0] == pytest.approx(1j * shares[2], abs=1e-12)
+    assert found.top[3][12] == pytest.approx(1j * shares[0], abs=1e-12)
+
+
+def test_a_doubled_harmonic_doubles_only_its_own_sources():
+    bridge = ideal_params().bridge
+    once = model.run_harmonics(bridge, drive(h2=(0.04, 0.04, 0.04)), 15, STEP_PHI, blocks.DRIVE_OHM, 15)
+    twice = model.run_harmonics(bridge, drive(h3=(0.036, 0.032, 0.028), h2=(0.04, 0.04, 0.04)), 15, STEP_PHI,
+                                blocks.DRIVE_OHM, 15)
+    assert twice.top[3] == pytest.approx(2 * once.top[3], rel=1e-12)
+    assert twice.res[3] == pytest.approx(2 * once.res[3], rel=1e-12)
+    assert twice.top[2] == pytest.approx(once.top[2], rel=1e-12)
+
+
+def test_a_swapped_pair_of_frequencies_is_caught():
+    bridge = ideal_params().bridge
+    with pytest.raises(ModelError, match="rise"):
+        model.run_harmonics(bridge, model.Drive(freq_hz=BAND[::-1], shares={3: np.array([0.018, 0.016, 0.014])}),
+                            15, STEP_PHI, TINY_OHM, 15)
+    # Shares swapped between the edges reach the other end of the run.
+    kept = model.run_harmonics(bridge, drive((0.018, 0.016, 0.014)), 15, STEP_PHI, TINY_OHM, 15)
+    swapped = model.run_harmonics(bridge, drive((0.014, 0.016, 0.018)), 15, STEP_PHI, TINY_OHM, 15)
+    assert abs(kept.top[3][12]) == pytest.approx(0.018) and abs(swapped.top[3][12]) == pytest.approx(0.014)
+
+
+def test_sources_make_up_for_the_drive_resistance():
+    # Through 100 Ohm into the core's admittance the pins get exactly the
+    # shares on their own fundamentals, and res gets tap B's transfer.
+    params = ideal_params()
+    bridge = replace(params.bridge, y_a=2e-6 + 9e-5j, y_b=1e-6 + 2e-5j)
+    found = model.run_harmonics(bridge, drive(), 15, STEP_PHI, blocks.DRIVE_OHM, 15)
+    first = np.linalg.solve(np.eye(2) + 100 * model.core_admittance(bridge, model.BLOCK_HZ, 15),
+                            np.array([np.full(STEP_PHI.size, -1j), -0.5j * (1 + np.exp(1j * STEP_PHI))]))
+    pins = np.linalg.solve(np.eye(2) + 100 * model.core_admittance(bridge, 3 * model.BLOCK_HZ, 15),
+                           np.array([found.top[3], found.res[3]]))
+    share = model.share_at(drive(), 3, found.freq_hz)
+    assert pins[0] == pytest.approx(share * first[0] ** 3 / np.abs(first[0]) ** 2, rel=1e-9)
+    assert pins[1] == pytest.approx(tap_b(bridge, 3 * found.freq_hz, 15) * pins[0], rel=1e-9)
+    # the step's port phase through the drive resistance, against the bridge at its frequency
+    tap = tap_a(bridge, model.BLOCK_HZ)
+    delta = np.angle((first[1] - tap * first[0]) / (first[0] - tap * first[0]))
+    inside = (found.freq_hz > BAND[0]) & (found.freq_hz < BAND[-1])
+    assert np.angle(port_ratio(bridge, found.freq_hz[inside], 15)) == pytest.approx(delta[inside], abs=1e-4)
+    assert np.max(np.abs(delta - STEP_PHI)) > 0.01
+
+
+def test_no_harmonics_give_no_sources():
+    found = model.run_harmonics(ideal_params().bridge, drive((0, 0, 0), h2=(0, 0, 0)), 15, STEP_PHI,
+                                blocks.DRIVE_OHM, 15)
+    assert not any(np.any(found.top[order]) or np.any(found.res[order]) for order in (2, 3))
+
+
+@pytest.mark.parametrize("change", [
+    lambda d: replace(d, shares={}),
+    lambda d: replace(d, shares={3: np.array([0.018, np.nan, 0.014])}),
+    lambda d: replace(d, shares={3: np.array([0.018, 0.016])}),
+    lambda d: replace(d, shares={1: np.array([0.018, 0.016, 0.014])}),
+    lambda d: replace(d, shares={3: np.array([0.018, 0.6, 0.014])}),
+    lambda d: replace(d, shares={3: ["a", "b", "c"]}),
+    lambda d: replace(d, freq_hz=np.array([10.625e6, 10.625e6, 10.775e6])),
+    lambda d: replace(d, freq_hz=None),
+])
+def test_missing_or_garbled_harmonics_fail(change):
+    with pytest.raises(ModelError):
+        model.run_harmonics(ideal_params().bridge, change(drive()), 15, STEP_PHI, blocks.DRIVE_OHM, 15)
+
+
+# ------------------------------------------------------------------------------
+# Top harmonics against the model's THD
+# ------------------------------------------------------------------------------
+
+# A comparator run by hand: the pins' phasors through the drive resistance
+# as ngspice would give them, ports that switch where their inputs cross
+# zero but pass only PORT_SHARE of the harmonics' crossing shift to the
+# gates, and an ideal multiplier. In the model bench at the fast corner the
+# transistor comparator's output moved with the harmonics as 0.60 of the
+# input crossings' shift, with the same sign and shape across the band.
+# The bridge is that run's (fast, R3 from the trim law through its code 15),
+# and the shares are its limiter run's at 31 mV.
+PORT_SHARE = 0.6
+GRID = np.linspace(0, 2 * np.pi, 1 << 16, endpoint=False)
+FAST_H2 = np.array([4.361, 4.185, 4.304]) / 100 * np.exp(1j * np.radians([170.5, 174.6, -170.6]))
+FAST_H3 = np.array([1.896, 1.582, 1.406]) / 100 * np.exp(1j * np.radians([-29.7, -25.2, -0.8]))
+
+
+def fast_params():
+    law = np.array([model.trim.r3_ratio(code) for code in range(model.CODES)])
+    bridge = Bridge(r1=4568.85, r2=4568.85, r3=992.587 * law / law[15], y_a=6.835e-6 + 6.377e-6j,
+                    y_b=1.739e-6 + 2.173e-5j, resonator=read_resonator())
+    return replace(ideal_params(), bridge=bridge)
+
+
+def rising_and_falling(wave):
+    below = wave < 0
+    edges = []
+    for found in (np.nonzero(below & ~np.roll(below, -1))[0], np.nonzero(~below & np.roll(below, -1))[0]):
+        index = found[0]
+        share = wave[index] / (wave[index] - wave[(index + 1) % GRID.size])
+        edges.append(GRID[index] + share * (GRID[1] - GRID[0]))
+    return np.array(edges)
+
+
+def gate(phasors):
+    wave = sum(np.real(value * np.exp(1j * order * GRID)) for order, value in phasors.items())
+    pure = rising_and_falling(np.real(phasors[1] * np.exp(1j * GRID)))
+    up, down = pure + PORT_SHARE * wrap(rising_and_falling(wave) - pure)
+    return np.where((GRID - up) % (2 * np.pi) < (down - up) % (2 * np.pi), 1.0, -1.0)
+
+
+def wrap(angle):
+    return (angle + np.pi) % (2 * np.pi) - np.pi
+
+
+def hand_comparator(params, shares, code):
+    bridge = params.bridge
+    found = model.run_harmonics(bridge, model.Drive(freq_hz=BAND, shares=shares), code, STEP_PHI,
+                                blocks.DRIVE_OHM, blocks.CODE)
+
+    def ports(order, sources):
+        network = np.eye(2) + blocks.DRIVE_OHM * model.core_admittance(bridge, order * model.BLOCK_HZ, blocks.CODE)
+        top, res = np.linalg.solve(network, sources)
+        tap = tap_a(bridge, order * model.BLOCK_HZ) * top
+        return top - tap, res - tap
+
+    lo, rf = ports(1, np.array([np.full(STEP_PHI.size, -1j), -0.5j * (1 + np.exp(1j * STEP_PHI))]))
+    harmonics = {order: ports(order, np.array([found.top[order], found.res[order]])) for order in found.top}
+    output = []
+    for step in range(STEP_PHI.size):
+        lo_gate = gate({1: lo[step], **{order: pair[0][step] for order, pair in harmonics.items()}})
+        rf_gate = gate({1: rf[step], **{order: pair[1][step] for order, pair in harmonics.items()}})
+        output.append(-GAIN * np.pi / 2 * np.mean(lo_gate * rf_gate))
+    delta, output = np.angle(rf / lo), np.array(output)
+    full = np.array([size == 1.0 for _, size in blocks.COMPARATOR_STEPS])
+    low = np.argsort(delta[~full])
+    return replace(params.comparator, delta_rad=delta[full], gilbert_v=output[full], low_scale=0.7,
+                   low_delta_rad=delta[~full][low], low_gilbert_v=output[~full][low],
+                   port_ratio=float(abs(rf[6] / lo[6])))
+
+
+def hand_thd(shares):
+    params = fast_params()
+    code = Macro(params).trim_code()
+    macro = Macro(replace(params, comparator=hand_comparator(params, shares, code)))
+    return thd_pct(macro.audio(code, 0.031, deviation_hz=75e3))
+
+
+def test_harmonics_of_zero_give_the_pure_sine_thd_exactly():
+    zero = np.zeros(3, dtype=complex)
+    assert hand_thd({2: zero, 3: zero}) == hand_thd({3: zero})
+    params = fast_params()
+    code = Macro(params).trim_code()
+    pure = hand_comparator(params, {3: zero}, code)
+    assert pure.gilbert_v == pytest.approx(GAIN * (pure.delta_rad - QUADRATURE), abs=2e-4)
+
+
+def test_the_third_harmonic_raises_thd_at_its_measured_phase_and_lowers_it_reversed():
+    pure = hand_thd({3: np.zeros(3, dtype=complex)})
+    measured = hand_thd({3: FAST_H3})
+    reversed_sign = hand_thd({3: -FAST_H3})
+    # 0.84% with a pure sine, 1.71% at the measured phase, 0.77% reversed
+    assert measured > pure + 0.6
+    assert reversed_sign < pure - 0.04
+    # the second harmonic alone moves it far less (0.98%)
+    assert abs(hand_thd({2: FAST_H2}) - pure) < 0.25

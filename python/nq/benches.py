@@ -228,7 +228,10 @@ def model_bench():
     # its residual is not read, so the confirmation run is left out.
     found = trim.search(TrimRuns(header, netlist, folder, corner), confirm=False)
 
-    params = model.from_blocks(blocks.simulate(header, netlist, folder, corner))
+    # The comparator run carries the top's harmonics at the frequency that
+    # each of its steps stands for at this code.
+    found_blocks = blocks.simulate(header, netlist, folder, corner, found.code)
+    params = model.from_blocks(found_blocks)
     macro_model = model.Macro(params)
 
     # The transistors' own S-curve at the product's code and the THD row's
@@ -250,6 +253,12 @@ def model_bench():
     say("thd_gap_pts", abs(figures.thd_pct - scurve.thd_pct))
     for name, value in model.off_centre_thd(macro_model, found.code, OFF_CENTRE_HZ).items():
         say(name, value)
+    for freq, h2, h3 in zip(found_blocks.harmonic_freq_hz, found_blocks.top_h2, found_blocks.top_h3):
+        khz = f"{freq / 1e3:.0f}khz"
+        say(f"top_h2_{khz}_pct", 100 * abs(h2))
+        say(f"top_h2_{khz}_deg", np.degrees(np.angle(h2)))
+        say(f"top_h3_{khz}_pct", 100 * abs(h3))
+        say(f"top_h3_{khz}_deg", np.degrees(np.angle(h3)))
     say("am_rejection_db", figures.am_rejection_db)
     say("am_rejection_offset_db", figures.am_rejection_offset_db)
     say("snr_db", figures.snr_db)

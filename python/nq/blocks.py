@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nq import macro, spice
+from nq import macro, model, spice
 from nq.benches import environment, say
 from nq.measure import MeasurementError, read_text
 from nq.spectrum import crossing_slope, period_mean, phasor
@@ -33,6 +33,21 @@ RAMP        = 50e-9
 LEVELS_V      = [2e-3, 3e-3, 5e-3, 7e-3, 10e-3, 13e-3, 20e-3, 31e-3, 50e-3, 100e-3]
 LIMITER_STEPS = [6.0e-6, 2.5e-6, 2.0e-6, 1.5e-6] + [1.0e-6] * 6
 SLEW_LEVEL_V  = 10e-3
+
+# top harmonics at the THD row's level, at the band centre and edges
+# The centre is read on the staircase's own 31 mV step and each edge on a
+# frequency step of 3.5 us after it, 10.625 MHz first. A frequency step
+# sets the resonator ringing and the top's shares take about 3 us to settle.
+# In runs of this block alone at the fast corner (cells of commit 6fd7afc),
+# against 9 us steps the shares agreed within 0.02% of the fundamental and
+# 0.5 deg, while 1.5 us steps were off by up to 0.15% and 5.4 deg. The 31 mV
+# step agreed with a 9 us step at 10.700 MHz within 0.006% and 0.1 deg.
+HARMONIC_LEVEL_V  = 31e-3
+HARMONIC_HZ       = [10.625e6, 10.700e6, 10.775e6]
+EDGE_HZ           = [10.625e6, 10.775e6]
+EDGE_STEPS        = [3.5e-6, 3.5e-6]
+HARMONIC_ORDERS   = (2, 3)
+STEP_HZ_TOLERANCE = 5e3
 
 # comparator staircase, phase in degrees and scale of both sources
 # Against steps twice as long, gilbert_v agreed within 0.29% of its range at
@@ -75,6 +90,9 @@ class Limiter:
     top_v: np.ndarray
     top_rad: np.ndarray
     slew_v_per_s: float
+    harmonic_freq_hz: np.ndarray
+    top_h2: np.ndarray
+    top_h3: np.ndarray
 
 
 @dataclass
@@ -105,6 +123,9 @@ class Comparator:
     lo_slew_v_per_s: float
     rf_slew_v_per_s: float
     gilbert_cm_v: float
+    step_freq_hz: np.ndarray
+    lo_in_h3: np.ndarray
+    rf_in_h3: np.ndarray
 
 
 @dataclass
@@ -336,20 +357,47 @@ def staircase(values, lengths, scale=1.0):
 # Limiter
 # ------------------------------------------------------------------------------
 
+def limiter_plan():
+    """Level, frequency and length of every step of the limiter run."""
+    levels = LEVELS_V + [HARMONIC_LEVEL_V] * len(EDGE_HZ)
+    freqs = [CENTRE_HZ] * len(LEVELS_V) + EDGE_HZ
+    return levels, freqs, LIMITER_STEPS + EDGE_STEPS
+
+
+def harmonic_steps():
+    """The step of the limiter run that each of HARMONIC_HZ is read from."""
+    levels, freqs, _ = limiter_plan()
+    found = []
+    for freq in HARMONIC_HZ:
+        if freq == CENTRE_HZ:
+            found.append(LEVELS_V.index(HARMONIC_LEVEL_V))
+        else:
+            found.append(len(LEVELS_V) + EDGE_HZ.index(freq))
+        if levels[found[-1]] != HARMONIC_LEVEL_V or freqs[found[-1]] != freq:
+            raise ValueError(f"no step of the limiter run holds {HARMONIC_LEVEL_V * 1e3:g} mV "
+                             f"at {freq / 1e6:.3f} MHz")
+    return found
+
+
 def limiter_deck(header, netlist, conditions, scale=1.0):
-    times, points = staircase(LEVELS_V, LIMITER_STEPS, scale)
-    end = step_ends(LIMITER_STEPS, scale)[-1]
+    levels, freqs, lengths = limiter_plan()
+    times, points = staircase(levels, lengths, scale)
+    ends = step_ends(lengths, scale)
+    starts = [0.0] + ends[:-1]
+    changes = [index for index in range(len(freqs)) if index == 0 or freqs[index] != freqs[index - 1]]
+    phase = macro.phase_expression([freqs[index] for index in changes], [starts[index] for index in changes])
     source = [
         f"vlevel level 0 {pwl(times, points)}",
-        f"bif    src  0  v = v(level)*sin({2 * math.pi * CENTRE_HZ:.10g}*time)",
+        f"bif    src  0  v = v(level)*sin({phase})",
     ]
-    lines = deck_head("neper-quad limiter block, amplitude staircase", header, netlist, conditions, True)
+    lines = deck_head("neper-quad limiter block, amplitude and frequency staircase", header, netlist, conditions,
+                      True)
     lines += limiter_circuit(conditions, source)
     lines += [
         ".save v(src) v(lim_p) v(lim_n) v(top)",
         ".control",
         *WRITE,
-        f"tran {MAX_STEP:g} {end:.9g} 0 {MAX_STEP:g}",
+        f"tran {MAX_STEP:g} {ends[-1]:.9g} 0 {MAX_STEP:g}",
         "let out = v(lim_p) - v(lim_n)",
         "wrdata limiter.txt v(src) out v(top)",
         ".endc",
@@ -359,22 +407,62 @@ def limiter_deck(header, netlist, conditions, scale=1.0):
     return "\n".join(lines)
 
 
+def step_frequency(time_s, volts, end, freq_hz, cycles=WINDOW):
+    """Frequency of a step from its rising zero crossings over the window."""
+    time_s, volts = window(time_s, volts, end, freq_hz, cycles)
+    rising = np.nonzero((volts[:-1] < 0) & (volts[1:] >= 0))[0]
+    if rising.size < 3:
+        raise MeasurementError(f"the step ending at {end:g} s holds {rising.size} rising crossings")
+    share = -volts[rising] / (volts[rising + 1] - volts[rising])
+    crossings = time_s[rising] + share * (time_s[rising + 1] - time_s[rising])
+    return float((crossings.size - 1) / (crossings[-1] - crossings[0]))
+
+
+def harmonic_shares(time_s, volts, end, freq_hz, orders=HARMONIC_ORDERS, cycles=WINDOW):
+    """Harmonics of a step as complex shares of its fundamental.
+
+    The angle of each share is the harmonic's phase less n times the
+    fundamental's, so it does not depend on where the record's time starts."""
+    time_s, volts = window(time_s, volts, end, freq_hz, cycles)
+    first = phasor(time_s, volts, freq_hz, cycles)
+    if np.ptp(volts) == 0 or abs(first) < 0.1 * np.ptp(volts):
+        raise MeasurementError(f"the step ending at {end:g} s holds no fundamental")
+    unit = first / abs(first)
+    return [phasor(time_s, volts, order * freq_hz, order * cycles) / (abs(first) * unit ** order)
+            for order in orders]
+
+
 def limiter(header, netlist, folder, conditions):
     scale = macro.step_scale()
     run(limiter_deck(header, netlist, conditions, scale), folder, "blocks_limiter", ["limiter.txt"])
     table = read_table(Path(folder) / "limiter.txt", ["v(src)", "out", "v(top)"])
     time, source, output, top = table.T
 
-    ends = step_ends(LIMITER_STEPS, scale)
-    reference = step_phasors(time, source, ends, CENTRE_HZ)
-    outputs = step_phasors(time, output, ends, CENTRE_HZ)
-    tops = step_phasors(time, top, ends, CENTRE_HZ)
+    # amplitude staircase
+    _, freqs, lengths = limiter_plan()
+    ends = step_ends(lengths, scale)
+    levels = len(LEVELS_V)
+    reference = step_phasors(time, source, ends[:levels], CENTRE_HZ)
+    outputs = step_phasors(time, output, ends[:levels], CENTRE_HZ)
+    tops = step_phasors(time, top, ends[:levels], CENTRE_HZ)
     slew_end = ends[LEVELS_V.index(SLEW_LEVEL_V)]
     slew = crossing_slope(*window(time, output, slew_end, CENTRE_HZ), CENTRE_HZ, WINDOW)
+
+    # top harmonics, each step read at the frequency that its source shows
+    shares = []
+    for step in harmonic_steps():
+        end, freq = ends[step], freqs[step]
+        found = step_frequency(time, source, end, freq)
+        if abs(found - freq) > STEP_HZ_TOLERANCE:
+            raise MeasurementError(f"the harmonic step planned at {freq / 1e6:.3f} MHz runs at "
+                                   f"{found / 1e6:.4f} MHz")
+        shares.append(harmonic_shares(time, top, end, freq))
+    shares = np.array(shares).T
     return Limiter(input_v=np.abs(reference), output_v=np.abs(outputs),
                    output_rad=relative_phase(outputs, reference),
                    top_v=np.abs(tops), top_rad=relative_phase(tops, reference),
-                   slew_v_per_s=slew)
+                   slew_v_per_s=slew, harmonic_freq_hz=np.array(HARMONIC_HZ),
+                   top_h2=shares[HARMONIC_ORDERS.index(2)], top_h3=shares[HARMONIC_ORDERS.index(3)])
 
 
 # ------------------------------------------------------------------------------
@@ -466,7 +554,32 @@ def bridge(header, netlist, folder, conditions):
 # Phase comparator
 # ------------------------------------------------------------------------------
 
-def comparator_deck(header, netlist, conditions, top_v, scale=1.0):
+def harmonic_sources(harmonics, scale=1.0):
+    """PWL staircases of each harmonic's cosine and sine parts, and the terms of both sources.
+
+    An order that is zero at every step is left out, so a run with no
+    harmonics is the pure-sine run exactly."""
+    lines, top_terms, res_terms = [], [], []
+    if harmonics is None:
+        return lines, top_terms, res_terms
+    for order in sorted(harmonics.top):
+        top, res = np.asarray(harmonics.top[order]), np.asarray(harmonics.res[order])
+        if top.size != len(COMPARATOR_STEPS) or res.size != len(COMPARATOR_STEPS):
+            raise MeasurementError(f"harmonic {order} has {top.size} and {res.size} steps, "
+                                   f"{len(COMPARATOR_STEPS)} expected")
+        if not (np.any(top) or np.any(res)):
+            continue
+        angle = f"{order}*{2 * math.pi * CENTRE_HZ:.10g}*time"
+        for pin, values, terms in (("t", top, top_terms), ("r", res, res_terms)):
+            # Re(c exp(j n w t)) = Re(c) cos(n w t) - Im(c) sin(n w t)
+            for part, numbers, wave in (("c", values.real, "cos"), ("s", -values.imag, "sin")):
+                node = f"{pin}{order}{part}"
+                lines.append(f"v{node} {node} 0 {pwl(*staircase(list(numbers), COMPARATOR_TIMES, scale))}")
+                terms.append(f"v({node})*{wave}({angle})")
+    return lines, top_terms, res_terms
+
+
+def comparator_deck(header, netlist, conditions, top_v, scale=1.0, harmonics=None):
     phases = [math.radians(phi) for phi, _ in COMPARATOR_STEPS]
     sizes = [size for _, size in COMPARATOR_STEPS]
     end = step_ends(COMPARATOR_TIMES, scale)[-1]
@@ -474,12 +587,19 @@ def comparator_deck(header, netlist, conditions, top_v, scale=1.0):
 
     # The res source is top/2 + (top/2) exp(j phi), so that with tap A near
     # top/2 the RF port sees the LO port's amplitude at phi from it. Phase and
-    # scale ramp between steps, so neither source jumps.
+    # scale ramp between steps, so neither source jumps. The drive's
+    # harmonics ride on both sources, in proportion to the scale.
+    parts, top_terms, res_terms = harmonic_sources(harmonics, scale)
+    top_wave = f"sin({omega})" if not top_terms else f"(sin({omega}) + {' + '.join(top_terms)})"
+    res_wave = f"{top_v / 2:.9g}*v(size)*(sin({omega}) + sin({omega} + v(phase)))"
+    if res_terms:
+        res_wave += f" + {top_v:.9g}*v(size)*({' + '.join(res_terms)})"
     sources = [
         f"vphase phase 0 {pwl(*staircase(phases, COMPARATOR_TIMES, scale))}",
         f"vscale size  0 {pwl(*staircase(sizes, COMPARATOR_TIMES, scale))}",
-        f"btop   stop  0  v = {top_v:.9g}*v(size)*sin({omega})",
-        f"bres   sres  0  v = {top_v / 2:.9g}*v(size)*(sin({omega}) + sin({omega} + v(phase)))",
+        *parts,
+        f"btop   stop  0  v = {top_v:.9g}*v(size)*{top_wave}",
+        f"bres   sres  0  v = {res_wave}",
     ]
     nodes = ["lo_p", "lo_n", "rf_p", "rf_n", "lo_qp", "lo_qn", "rf_qp", "rf_qn"]
     lines = deck_head("neper-quad phase comparator block, phase staircase", header, netlist, conditions)
@@ -505,13 +625,14 @@ def comparator_deck(header, netlist, conditions, top_v, scale=1.0):
     return "\n".join(lines)
 
 
-def comparator(header, netlist, folder, conditions, top_v):
+def comparator(header, netlist, folder, conditions, top_v, harmonics=None):
+    """The comparator run, with the drive's harmonics (model.RunHarmonics) where given."""
     if not (math.isfinite(top_v) and 0 < top_v < conditions.vdd):
         raise MeasurementError(f"top amplitude {top_v!r} V is not a drive level")
     scale = macro.step_scale()
     columns = ["lo_in", "rf_in", "lo_out", "rf_out", "gilbert", "audio_out"]
-    values = run(comparator_deck(header, netlist, conditions, top_v, scale), folder, "blocks_comparator",
-                 ["comparator.txt"], ["gilbert_cm"])
+    values = run(comparator_deck(header, netlist, conditions, top_v, scale, harmonics), folder,
+                 "blocks_comparator", ["comparator.txt"], ["gilbert_cm"])
     table = read_table(Path(folder) / "comparator.txt", columns)
     time = table[:, 0]
     wave = {name: table[:, index + 1] for index, name in enumerate(columns)}
@@ -521,6 +642,8 @@ def comparator(header, netlist, folder, conditions, top_v):
     slew_end = ends[COMPARATOR_STEPS.index(SLEW_STEP)]
     slews = {name: crossing_slope(*window(time, wave[name], slew_end, CENTRE_HZ), CENTRE_HZ, WINDOW)
              for name in ("lo_out", "rf_out")}
+    thirds = {name: np.array([harmonic_shares(time, wave[name], end, CENTRE_HZ, orders=(3,))[0] for end in ends])
+              for name in ("lo_in", "rf_in")}
     return Comparator(
         phi_set_rad=np.radians([phi for phi, _ in COMPARATOR_STEPS]),
         scale=np.array([size for _, size in COMPARATOR_STEPS]),
@@ -532,7 +655,9 @@ def comparator(header, netlist, folder, conditions, top_v):
         lo_delay_rad=relative_phase(found["lo_out"], found["lo_in"]),
         rf_delay_rad=relative_phase(found["rf_out"], found["rf_in"]),
         lo_slew_v_per_s=slews["lo_out"], rf_slew_v_per_s=slews["rf_out"],
-        gilbert_cm_v=values["gilbert_cm"])
+        gilbert_cm_v=values["gilbert_cm"],
+        step_freq_hz=np.array([]) if harmonics is None else np.asarray(harmonics.freq_hz, dtype=float),
+        lo_in_h3=thirds["lo_in"], rf_in_h3=thirds["rf_in"])
 
 
 # ------------------------------------------------------------------------------
@@ -739,13 +864,20 @@ def buffer(header, netlist, folder, conditions, common_mode_v):
 # All blocks
 # ------------------------------------------------------------------------------
 
-def simulate(header_text, netlist_path, folder, conditions):
-    """Every block at one corner. The comparator takes its drive from the limiter run."""
+def simulate(header_text, netlist_path, folder, conditions, code):
+    """Every block at one corner, the comparator carrying the top's harmonics at the trimmed code.
+
+    The comparator takes its drive level and harmonics from the limiter run
+    and carries them to res through the bridge run's tap B."""
     found_limiter = limiter(header_text, netlist_path, folder, conditions)
-    top_v = float(found_limiter.top_v[LEVELS_V.index(SLEW_LEVEL_V)])
-    found_comparator = comparator(header_text, netlist_path, folder, conditions, top_v)
-    found_buffer = buffer(header_text, netlist_path, folder, conditions, found_comparator.gilbert_cm_v)
     found_bridge = bridge(header_text, netlist_path, folder, conditions)
+    top_v = float(found_limiter.top_v[LEVELS_V.index(SLEW_LEVEL_V)])
+    drive = model.Drive(freq_hz=found_limiter.harmonic_freq_hz,
+                        shares={2: found_limiter.top_h2, 3: found_limiter.top_h3})
+    harmonics = model.run_harmonics(model.bridge_from_blocks(found_bridge), drive, code,
+                                    np.radians([phi for phi, _ in COMPARATOR_STEPS]), DRIVE_OHM, CODE)
+    found_comparator = comparator(header_text, netlist_path, folder, conditions, top_v, harmonics)
+    found_buffer = buffer(header_text, netlist_path, folder, conditions, found_comparator.gilbert_cm_v)
     found_noise = noise(header_text, netlist_path, folder, conditions, found_comparator.gilbert_cm_v)
     return combine(found_limiter, found_bridge, found_comparator, found_noise, found_buffer)
 
@@ -759,6 +891,10 @@ def summary(blocks):
         pairs += [(f"limiter_out_{label}_mv", out * 1e3), (f"limiter_phase_{label}_deg", math.degrees(out_rad)),
                   (f"top_{label}_mv", top * 1e3), (f"top_phase_{label}_deg", math.degrees(top_rad))]
     pairs.append(("limiter_slew_v_per_us", blocks.slew_v_per_s * 1e-6))
+    for freq, h2, h3 in zip(blocks.harmonic_freq_hz, blocks.top_h2, blocks.top_h3):
+        label = f"{freq / 1e3:.0f}khz"
+        pairs += [(f"top_h2_{label}_pct", 100 * abs(h2)), (f"top_h2_{label}_deg", math.degrees(np.angle(h2))),
+                  (f"top_h3_{label}_pct", 100 * abs(h3)), (f"top_h3_{label}_deg", math.degrees(np.angle(h3)))]
 
     pairs += [("r_arm_kohm", blocks.r_arm_ohm / 1e3)]
     pairs += [(f"r3_code{code}_ohm", blocks.r3_ohm[code]) for code in (0, 15, 31)]
@@ -770,7 +906,10 @@ def summary(blocks):
         label = f"{phi}deg" + ("" if size == 1.0 else f"_x{size:g}")
         pairs += [(f"delta_{label}_deg", math.degrees(blocks.delta_rad[index])),
                   (f"gilbert_{label}_mv", blocks.gilbert_v[index] * 1e3),
-                  (f"audio_{label}_mv", blocks.audio_v[index] * 1e3)]
+                  (f"audio_{label}_mv", blocks.audio_v[index] * 1e3),
+                  (f"rf_in_h3_{label}_pct", 100 * abs(blocks.rf_in_h3[index]))]
+        if len(blocks.step_freq_hz):
+            pairs.append((f"step_{label}_khz", blocks.step_freq_hz[index] / 1e3))
     middle = COMPARATOR_STEPS.index(SLEW_STEP)
     pairs += [("port_lo_in_mv", blocks.lo_in_v[middle] * 1e3), ("port_rf_in_mv", blocks.rf_in_v[middle] * 1e3),
               ("port_lo_out_mv", blocks.lo_out_v[middle] * 1e3), ("port_rf_out_mv", blocks.rf_out_v[middle] * 1e3),
@@ -799,8 +938,8 @@ def summary(blocks):
 def main():
     header, netlist, folder, corner = environment()
     try:
-        blocks = simulate(header, netlist, folder, corner)
-    except (spice.SimulationError, MeasurementError) as error:
+        blocks = simulate(header, netlist, folder, corner, CODE)
+    except (spice.SimulationError, MeasurementError, model.ModelError) as error:
         raise SystemExit(f"block simulation failed: {error}")
     for name, value in summary(blocks):
         say(name, value)

@@ -240,6 +240,107 @@ def shunts_from_ratios(r_arm, r3, ratio_shorted, ratio_open):
     return r1, r2, complex(y_a), complex(y_b)
 
 
+def core_admittance(bridge, freq_hz, code):
+    """Admittance matrix of the core at its top and res pins, with no resonator.
+
+    The bridge run gives no shunt at the top pin itself (the LO coupling and
+    the trim array's wiring there), so none is counted."""
+    arm = 1 / (bridge.r1 + 1 / (1 / bridge.r2 + shunt(bridge.y_a, freq_hz)))
+    link = 1 / bridge.r3[code]
+    return np.array([[arm + link, -link], [-link, link + shunt(bridge.y_b, freq_hz)]])
+
+
+def bridge_from_blocks(found, resonator=None):
+    """The bridge's parameters from the bridge block's R3 law and port ratios."""
+    r3 = finite_array(found.r3_ohm, "R3 of every code", size=CODES)
+    r1, r2, y_a, y_b = shunts_from_ratios(finite_number(found.r_arm_ohm, "ratio arm", positive=True),
+                                          r3[NOMINAL_CODE], complex(found.ratio_shorted), complex(found.ratio_open))
+    return Bridge(r1=r1, r2=r2, r3=r3, y_a=y_a, y_b=y_b, resonator=resonator or read_resonator())
+
+
+# ------------------------------------------------------------------------------
+# Drive harmonics in the comparator run
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Drive:
+    freq_hz: np.ndarray        # band centre and edges, rising
+    shares: dict               # order: complex share of the top fundamental at each frequency
+
+
+@dataclass
+class RunHarmonics:
+    freq_hz: np.ndarray        # the frequency that each step stands for
+    top: dict                  # order: source phasor at the top, per volt of fundamental
+    res: dict                  # order: the same at res
+
+
+def check_drive(drive):
+    freq = finite_array(drive.freq_hz, "harmonic frequencies", rising=True)
+    if not drive.shares:
+        raise ModelError("the drive holds no harmonics")
+    for order, share in drive.shares.items():
+        if isinstance(order, bool) or not isinstance(order, int) or order < 2:
+            raise ModelError(f"harmonic order {order!r} is not a whole number above 1")
+        try:
+            share = np.asarray(share, dtype=complex)
+        except (TypeError, ValueError):
+            raise ModelError(f"top harmonic {order} holds values that are not numbers") from None
+        values = finite_array(share, f"top harmonic {order}", size=freq.size)
+        if np.any(np.abs(values) >= 0.5):
+            raise ModelError(f"top harmonic {order} reaches {np.max(np.abs(values)):.3g} of the fundamental")
+    return drive
+
+
+def share_at(drive, order, freq_hz):
+    """A harmonic's share at any frequency of the drive's band, by the parabola through its points."""
+    points = np.asarray(drive.freq_hz, dtype=float)
+    span = (points - points.mean()) / (points[-1] - points[0])
+    at = (np.asarray(freq_hz, dtype=float) - points.mean()) / (points[-1] - points[0])
+    share = np.asarray(drive.shares[order], dtype=complex)
+    degree = min(2, points.size - 1)
+    return (np.polyval(np.polyfit(span, share.real, degree), at)
+            + 1j * np.polyval(np.polyfit(span, share.imag, degree), at))
+
+
+def run_harmonics(bridge, drive, code, phi_rad, drive_ohm, run_code, carrier_hz=BLOCK_HZ):
+    """Harmonic sources of the comparator run, per volt of its top source.
+
+    Each step stands for the frequency at which the trimmed bridge gives
+    that step's port phase. The phase is predicted from the run's sources
+    through drive_ohm into the core, which put every step of the pure-sine
+    run within 0.2 deg of its measured phase (model bench, fast, commit
+    6fd7afc). At that frequency the drive's shares are set on the top's own
+    fundamental and carried to res by tap B's transfer, and the sources are
+    raised by the drop across drive_ohm. Steps beyond the band keep the
+    edge's harmonics."""
+    check_drive(drive)
+    phi = finite_array(phi_rad, "step phases")
+    finite_number(drive_ohm, "drive resistance", positive=True)
+
+    # pins' fundamentals, per volt of top source, as cosine phasors of the run's sines
+    sources = np.array([np.full(phi.size, -1j), -0.5j * (1 + np.exp(1j * phi))])
+    top, res = np.linalg.solve(np.eye(2) + drive_ohm * core_admittance(bridge, carrier_hz, run_code), sources)
+    k_a = tap_a(bridge, carrier_hz)
+    delta = np.angle((res - k_a * top) / (top - k_a * top))
+
+    # the frequency of each step's port phase at the trimmed code
+    band = np.linspace(drive.freq_hz[0], drive.freq_hz[-1], 601)
+    phase = np.unwrap(np.angle(port_ratio(bridge, band, code)))
+    if not np.all(np.diff(phase) < 0):
+        raise ModelError(f"the port phase at code {code} does not fall across the band")
+    freq = np.interp(delta, phase[::-1], band[::-1])
+
+    # each harmonic at both pins, then at the sources
+    found_top, found_res = {}, {}
+    for order in sorted(drive.shares):
+        top_pin = share_at(drive, order, freq) * top ** order / np.abs(top) ** (order - 1)
+        res_pin = tap_b(bridge, order * freq, code) * top_pin
+        network = np.eye(2) + drive_ohm * core_admittance(bridge, order * carrier_hz, run_code)
+        found_top[order], found_res[order] = network @ np.array([top_pin, res_pin])
+    return RunHarmonics(freq_hz=freq, top=found_top, res=found_res)
+
+
 # ------------------------------------------------------------------------------
 # Phase comparator and buffer
 # ------------------------------------------------------------------------------
@@ -649,11 +750,7 @@ def _from_blocks(found, resonator):
     if nominal.size != 1:
         raise ModelError(f"the limiter run has no step at {NOMINAL_INPUT * 1e3:g} mV")
 
-    # bridge
-    r3 = finite_array(found.r3_ohm, "R3 of every code", size=CODES)
-    r1, r2, y_a, y_b = shunts_from_ratios(finite_number(found.r_arm_ohm, "ratio arm", positive=True),
-                                          r3[NOMINAL_CODE], complex(found.ratio_shorted), complex(found.ratio_open))
-    bridge = Bridge(r1=r1, r2=r2, r3=r3, y_a=y_a, y_b=y_b, resonator=resonator)
+    bridge = bridge_from_blocks(found, resonator)
 
     # comparator, split by scale
     scale = finite_array(found.scale, "comparator scales")
