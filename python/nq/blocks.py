@@ -38,10 +38,11 @@ SLEW_LEVEL_V  = 10e-3
 # The centre is read on the staircase's own 31 mV step and each edge on a
 # frequency step of 3.5 us after it, 10.625 MHz first. A frequency step
 # sets the resonator ringing and the top's shares take about 3 us to settle.
-# In runs of this block alone at the fast corner (cells of commit 6fd7afc),
-# against 9 us steps the shares agreed within 0.02% of the fundamental and
-# 0.5 deg, while 1.5 us steps were off by up to 0.15% and 5.4 deg. The 31 mV
-# step agreed with a 9 us step at 10.700 MHz within 0.006% and 0.1 deg.
+# In runs of this block alone (cells of commit 6fd7afc), 3.5 us steps agreed
+# with 9 us steps within 0.02% of the fundamental and 0.5 deg at the fast and
+# slow corners, while 1.5 us steps were off by up to 0.15% and 5.4 deg at
+# fast. At fast the 31 mV step agreed with a 9 us step at 10.700 MHz within
+# 0.006% and 0.1 deg.
 HARMONIC_LEVEL_V  = 31e-3
 HARMONIC_HZ       = [10.625e6, 10.700e6, 10.775e6]
 EDGE_HZ           = [10.625e6, 10.775e6]
