@@ -20,9 +20,9 @@ xr3p    n2p   endp  vss  sky130_fd_pr__res_high_po  w=0.35 l=110.5
 
 * delay stage
 * The sink's ladder is fed from a re-limited copy of the first ladder nodes,
-* which lags lim_n by 73 to 80 degrees at the fundamental. The two paths'
+* which lags lim_n by 66 to 75 degrees at the fundamental. The two paths'
 * third harmonics then meet nearly in antiphase at the top, where the sink's
-* gate sits 135 degrees from the follower's instead of 182 (transients of
+* gate sits 140 degrees from the follower's instead of 182 (transients of
 * the limiter, drive and extracted core at tt, slow and fast). A limiter
 * turns the RC lag into a time delay, which turns the third harmonic by
 * three times the angle, and a filter would not. The input section from
@@ -35,9 +35,9 @@ xrgp    vmid  ginp  vss  sky130_fd_pr__res_high_po  w=0.35 l=1105
 xrgn    vmid  ginn  vss  sky130_fd_pr__res_high_po  w=0.35 l=1105
 
 * delay stage gate level
-* 0.55 vdd keeps the tail above 0.18 V and the conducting drain 0.28 V above
-* it at ss, -20 C and 1.62 V (transient at slow). At 0.4 vdd the tail fell
-* to 0.02 V there.
+* 0.55 vdd keeps each tail above 0.16 V and the conducting drain 0.29 V
+* above it at ss, -20 C and 1.62 V (transient at slow). At 0.4 vdd a shared
+* tail fell to 0.02 V there.
 xrm1    vdd   vmid  vss  sky130_fd_pr__res_high_po  w=0.35 l=1990
 xrm2    vmid  vss   vss  sky130_fd_pr__res_high_po  w=0.35 l=2430
 xcm     vmid  vss        sky130_fd_pr__cap_mim_m3_1  w=20 l=20
@@ -45,13 +45,19 @@ xcm     vmid  vss        sky130_fd_pr__cap_mim_m3_1  w=20 l=20
 * delay stage pair and loads
 * 8 uA into 130 kOhm gives about 0.8 V peak-to-peak, and 0.15 pF puts the
 * pole near the limiter's last one, so that both ladders see alike edges.
-xmdp    late_n ginp dtail vss  sky130_fd_pr__nfet_01v8  w=10 l=0.5 nf=2 ad=1.45 as=1.5 pd=7.9 ps=8.6
-xmdn    late_p ginn dtail vss  sky130_fd_pr__nfet_01v8  w=10 l=0.5 nf=2 ad=1.45 as=1.5 pd=7.9 ps=8.6
+* Each side has its own tail, and 2 pF between the sources closes the pair
+* at the IF only. With one shared tail the stage's small-signal gain closed
+* a loop at 1.3 MHz through the vss pin, and the quiet bench read 0.52 V at
+* slow.
+xmdp    late_n ginp dtailp vss  sky130_fd_pr__nfet_01v8  w=10 l=0.5 nf=2 ad=1.45 as=1.5 pd=7.9 ps=8.6
+xmdn    late_p ginn dtailn vss  sky130_fd_pr__nfet_01v8  w=10 l=0.5 nf=2 ad=1.45 as=1.5 pd=7.9 ps=8.6
+xcsd    dtailp dtailn     sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6
 xrlp    vdd   late_p vss  sky130_fd_pr__res_high_po  w=0.35 l=129.4
 xrln    vdd   late_n vss  sky130_fd_pr__res_high_po  w=0.35 l=129.4
 xclp    vss   late_p vss  vss  sky130_fd_pr__nfet_01v8  w=6.2 l=3 ad=1.8 as=1.8 pd=13 ps=13
 xcln    vss   late_n vss  vss  sky130_fd_pr__nfet_01v8  w=6.2 l=3 ad=1.8 as=1.8 pd=13 ps=13
-xmdt    dtail vbn   vss  vss  sky130_fd_pr__nfet_01v8  w=16 l=2 nf=8 ad=2.3 as=2.6 pd=21 ps=24
+xmdtp   dtailp vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=8 l=2 nf=4 ad=1.2 as=1.5 pd=10 ps=12
+xmdtn   dtailn vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=8 l=2 nf=4 ad=1.2 as=1.5 pd=10 ps=12
 
 * sink ladder
 * The follower's sections from late_n, the first one 20 kOhm because the
@@ -132,7 +138,8 @@ cwginn    ginn     vss  2f
 cwvmid    vmid     vss  3f    $ divider, bypass and both bias resistors, 30 um
 cwlatep   late_p   vss  3f    $ drain, load and capacitor, 30 um
 cwlaten   late_n   vss  3f
-cwdtail   dtail    vss  1f
+cwdtailp  dtailp   vss  1f
+cwdtailn  dtailn   vss  1f
 cwendp    endp     vss  2f
 cwendn    endn     vss  2f
 cwgate    gate     vss  2f
