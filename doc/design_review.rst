@@ -276,7 +276,79 @@ sections 1.15 to 1.19, and from README.md, section 1.
      - rows snr, port_input, top_harmonic, port_level, quiet_input and
        quiet_input_slow; make noisecheck, recorded in README.md, section 4
 
-6. Checked and found sound
+6. Findings of the review of the push-pull drive
+=================================================
+
+The push-pull drive, the model trimmed by the product's own search and the
+transient noise check were reviewed after they had landed, from the change,
+its notes, a fresh-clone CI run and short operating-point and noise runs.
+The findings are listed below. Figures in the fixes come from the runs
+named in doc/failures.rst, sections 1.20 to 1.26, 4.5 to 4.7, and from
+README.md, sections 1 and 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 30
+     - The noise check printed whether the transient and the model agreed
+       but could not fail, and ran at tt alone, while S/N is least at fast.
+     - medium
+     - The bench exits with an error, after printing its figures, where the
+       two differ by more than 1 dB plus twice the transient figure's
+       spread, and a row of its configuration holds the same margin. It
+       runs at tt and fast.
+     - tests/test_noisecheck.py (a disagreeing pair fails the bench);
+       make noisecheck at tt and fast, recorded in README.md, section 4
+   * - 31
+     - At fast the model's port terms scale with the port input and the
+       limiter's and buffer's do not, so 20 mV of port input gives about
+       49.6 dB, and the crossings ran no model bench.
+     - medium
+     - The crossings run the model bench at every crossing, with S/N and
+       the model's THD as rows there.
+     - make crossings, recorded in README.md, section 4
+   * - 32
+     - The sink's return capacitor had 10 um fingers, whose channel
+       resistance (about 113 Ohm at slow) no simulation sees, and its
+       comments gave 60 uA and 40 pF at every corner.
+     - medium
+     - 240 fingers of 2 um at the same gate area, about 5 Ohm by the same
+       estimate. The comments give the sink's current and the capacitor's
+       value at tt, slow and fast from runs under the tool's settings.
+     - row port_input at every corner; cells/nq_follower.spice
+   * - 33
+     - The transistors' static S-curve read 2.17% of THD at tt and 3.03% at
+       fast, where the model read 1.8%, because the top's third harmonic
+       moves the RF port's crossings by an even function of frequency and
+       the model's top was a pure sine.
+     - high
+     - The drive's block run records the top's second and third harmonics
+       at the band centre and edges, and the comparator run carries them
+       at the top and, through the bridge's 2f and 3f transfer, at the
+       resonator tap. The drive cancels most of the third harmonic
+       (finding 34).
+     - rows thd_transistors and thd_model_gap at every corner; the
+       crossings' static_thd rows; make thd, recorded in README.md,
+       section 4
+   * - 34
+     - One more ladder section takes the top's third harmonic from 1.90 to
+       1.22% at fast for 4.9 dB of fundamental, and the S/N and port-input
+       rows allow under 2 dB.
+     - high
+     - The harmonic is cancelled, not filtered. The sink's ladder is fed
+       from a limiting delay stage, whose output lags lim_n by 73 to 80
+       degrees, so that the two paths' third harmonics meet nearly in
+       antiphase at the top.
+     - rows thd_transistors, top_harmonic, port_input and snr at every
+       corner; doc/failures.rst, sections 1.20 to 1.26
+
+7. Checked and found sound
 ==========================
 
 The review also recomputed the limiter gain, the 2 mV limiting margin, the

@@ -501,3 +501,112 @@ ports, and at the top it reads 65 and 69 nV per root hertz. Placed at
 each coupling instead, the top's figure would have injected 5.5 dB too
 much, so the check takes the density of a second .noise run with the
 series source as its input.
+
+4.6 S/N at the crossings
+------------------------
+
+At fast the model's port terms scale with the port input while the
+limiter's and the buffer's do not, so the crossing with the least port
+input can fall under the 50 dB of the stretch row while the three corners
+meet it. The crossings now run the model bench without mismatch, with S/N
+as a stretch row and the model's THD as a binding row, and the sweep
+bench's static S-curve THD is held at 3% at every crossing and on the six
+mismatch samples at slow_hot. The model bench was run at one crossing,
+ff, 70 C, 1.98 V with passives high (`signoff sim
+signoff/macro/crossings.toml model --corner fast_passives_high`, on the
+cells of commit 6fd7afc). It took 315 s of CPU and 5.5 minutes on an
+8-core machine that other jobs shared. Its figures are given below.
+
+============================================  =========
+Figure                                        Value
+============================================  =========
+S/N                                           50.71 dB
+THD, model                                    1.72%
+THD of the transistors' S-curve at 31 mV      1.84%
+THD gap                                       0.12 points
+slope error                                   3.76%
+AM rejection                                  72.5 dB
+LO port noise                                 42.8 uV
+RF port noise                                 45.7 uV
+limiter noise                                 10.5 uV
+direct noise                                  26.9 uV
+trim code                                     30
+============================================  =========
+
+The design review, finding 31, estimated about 49.8 dB for this crossing
+by scaling the fast corner's port terms to its 20.6 mV of port input. The
+model reads 50.7 dB, 0.7 dB above the row, on the cells of commit
+6fd7afc. The other four crossings were not run with the model bench.
+
+4.7 Pure sines in the comparator run
+------------------------------------
+
+The model's bridge top was a pure fundamental, and its comparator run
+drove both ports with pure sines. The transistors' top carries the drive's
+second and third harmonics (4.2% and 1.6% of the fundamental at 10.700 MHz
+and the fast corner). The bridge passes the third to the RF port with a
+nearly fixed transfer (0.48 at -149 degrees against the top at 32 MHz, in
+the model's bridge from the bridge block run at fast, code 7), while the
+port's fundamental turns across the band, so the RF crossings move by an
+even function of frequency. The model bench
+at fast on commit 6fd7afc read 1.83% of model THD against 3.05% from the
+transistors' own S-curve at the trimmed code, a gap of 1.21 points, with
+the slope within 1.4%.
+
+The limiter block run now records the top's second and third harmonics as
+complex shares of its fundamental at 10.625, 10.700 and 10.775 MHz and
+31 mV. The centre is read on the staircase's own 31 mV step, and each band
+edge on a frequency step of 3.5 us added after the staircase. The model
+bench runs the trim search first, and the comparator run is then built for
+the code it found. Each step of that run stands for the frequency at which
+the trimmed bridge gives the step's port phase, predicted from the run's
+sources through the 100 Ohm drive resistors into the core. At that
+frequency the shares are set on the top's fundamental and carried to res
+by tap B's transfer at 2f and 3f, and the sources are raised by the drop
+across the drive resistors. The port amplifiers' partial limiting then
+acts on the harmonics in the run itself. A run whose harmonics are zero is
+the earlier pure-sine deck exactly.
+
+The model bench then gave the figures below (`signoff sim
+signoff/neper_quad.toml model --corner C` on commit dd17368, tt and slow
+side by side, then fast).
+
+==========  ==========  =================  ==========  ==============
+Corner      Model THD   Transistor THD     Gap         Slope error
+==========  ==========  =================  ==========  ==============
+tt          2.21%       2.17%              0.04 pts    1.74%
+slow        1.70%       1.66%              0.04 pts    1.26%
+fast        2.99%       3.05%              0.06 pts    0.55%
+==========  ==========  =================  ==========  ==============
+
+S/N was 52.4, 53.3 and 51.3 dB and AM rejection 78.6, 74.7 and 83.2 dB at
+tt, slow and fast. The binding THD row, judged on the model, now reads
+2.99% at fast against the specification's 3%, so it keeps almost no margin
+until the drive cuts the top's third harmonic.
+
+A frequency step sets the resonator ringing, and the top's shares take about
+3 us to settle. In runs of the limiter block alone (cells of commit
+6fd7afc), edge steps of 3.5 us agreed with steps of 9 us within 0.02% of the
+fundamental and 0.5 degrees at fast and at slow, while steps of 1.5 us were
+off by up to 0.15% and 5.4 degrees at fast. At fast the staircase's 31 mV
+step agreed with a 9 us step at 10.700 MHz within 0.006% and 0.1 degrees, so
+the centre needs no step of its own. The two edge steps add 7 us to the
+limiter block run at every corner. Run by hand with the sign-off tool's
+.spiceinit, that run's deck at fast took 63.8 s of CPU against 45.3 s
+before, on a machine shared with other jobs, on which the supply bench's tt
+deck took 17.3 s in the same session. The comparator run keeps its length,
+and its deck at fast took 28.6 s of CPU against 26.4 s, the cost of the
+harmonic terms in its two sources.
+
+In the fast runs with and without the harmonics, the Gilbert output moved as
+the harmonics' shift of the port inputs' zero crossings would move it
+through ideal ports, times 0.60, with the same sign and shape across the
+band. The model's known-answer test uses ports of that kind with the fast
+corner's bridge and shares. There the measured third harmonic raises the THD
+from 0.84% to 1.71%, and the same harmonic with its sign reversed lowers it
+to 0.77%.
+
+The model bench on a copy of commit dd17368 with the planted buffer fault
+(tests/faults/buffer_feedback_decade.patch) read 29.6% of THD at slow, so
+the comparator run built for the fault's trimmed code still reads THD and
+the fault is caught there. Its other corners were not run with the fault.
