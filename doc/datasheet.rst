@@ -15,8 +15,10 @@ neper-quad takes the IF after the ceramic filter and returns the recovered
 audio around a reference near the supply. A five-stage capacitor-coupled
 NMOS limiter drives a push-pull source follower through two RC ladders,
 one from each limiter output, that take out the square wave's harmonics.
-The follower's gate takes lim_p's ladder and its 60 uA sink's gate takes
-lim_n's, in antiphase. The follower drives a resistor bridge. Two equal resistors, R1 and R2, form one arm, and the trimmed R3
+The follower's gate takes lim_p's ladder. Its 60 uA sink's gate takes a
+ladder fed from lim_n through a limiting delay stage, which lags by 66 to
+75 degrees, so that the third harmonics of the two paths nearly cancel at
+the bridge top. The follower drives a resistor bridge. Two equal resistors, R1 and R2, form one arm, and the trimmed R3
 with an off-chip ceramic resonator forms the other. Where the resonator's
 reactance equals R3, the difference between the bridge taps lies at 90
 degrees to the drive, and a frequency deviation turns it along a circle of
@@ -26,7 +28,7 @@ low-pass filters the product into audio. R3 is a 5-bit segmented trim
 array that spans plus and minus 20%, set once per die at 27 C and 1.8 V
 by the production trim (section 5).
 
-The macro draws 234 uA at 1.8 V and 27 C, limits within 0.8 dB of its
+The macro draws 243 uA at 1.8 V and 27 C, limits within 0.8 dB of its
 large-signal level at 2 mV peak (section 4), and runs from 1.62 to 1.98 V
 and from -20 to 70 C. The bridge, the trim array, both port amplifiers and
 the Gilbert cell are one drawn cell, nq_core, which every whole-macro
@@ -72,37 +74,39 @@ fast    ff       1.98      70         low
 
 The table below was written by python/nq/characteristics.py from
 spec/values.csv of `signoff run signoff/neper_quad.toml`, run by .ci/run
-with CI=true and an empty HOME on a fresh clone of commit 24caf75. Its
+with CI=true and an empty HOME on a fresh clone of commit a1e2bf4. Its
 Source column tells the model's figures, the decoder's RTL and routed
 gates, and the transistor runs apart.
 
-======================================================================================================  =========  =========  =========  ========  ====  ============
-Parameter                                                                                               Min        Typ        Max        Limit     Unit  Source
-======================================================================================================  =========  =========  =========  ========  ====  ============
-Supply current at 1.8 V, 27 C, typical                                                                  234.3      234.3      234.3      <= 270    uA    transistors
-Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level                            -0.727     -0.1726    -0.08328   >= -3     dB    transistors
-Audio buffer phase margin                                                                               93.17      95.29      96.03      >= 55     deg   transistors
-Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span  1.146      1.425      1.808      <= 3      %     transistors
-Centre error after one trim at 27 C and 1.8 V, with mismatch                                            0.1694     0.4811     4.325      <= 15     kHz   transistors
-Centre error before trim, at the nominal code 15, reported only (stretch)                               0.8035     3.401      15.11      reported  kHz   transistors
-Recovered-audio THD at 31 mV input, 75 kHz deviation, 1 kHz                                             1.169      1.315      1.835      <= 3      %     model
-AM rejection at 10 mV input with 30% AM                                                                 74.72      78.36      82.41      >= 30     dB    model
-Model against transistors on discriminator slope                                                        0.3683     2.379      2.379      <= 10     %     model
-Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, typical             1          1          1          >= 1            transistors
-Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, every corner        1          1          1          >= 1            transistors
-S/N at 10 mV input and 22.5 kHz deviation, noise estimated from .noise (stretch)                        51.36      52.37      53.23      >= 50     dB    model
-Limiter output for 1 mV peak at 10.7 MHz, relative to its large-signal level (stretch)                  -2.66      -0.5371    -0.2079    >= -3     dB    transistors
-Self-checking bench of the trim decoder against its model                                               0          0          0          <= 0            RTL
-Unknown outputs of the trim decoder in the Icarus reset test                                            0          0          0          <= 0            RTL
-Routing and DRC violations of the decoder after the stock OpenROAD flow                                 0          0          0          <= 0            routed gates
-Worst slack of the decoder at the slow corner with 5% derate                                            1.323      1.323      1.323      >= 0      ns    routed gates
-Worst slack of the decoder at the fast corner with 5% derate                                            0.4752     0.4752     0.4752     >= 0      ns    routed gates
-Port amplifier output, peak differential, as a multiple of 2nUT                                         5.037      6.247      7.787      >= 3            transistors
-Port amplifier input, peak differential, the lesser of both ports                                       23.78      24.94      26.19      >= 20     mV    transistors
-Third harmonic at the bridge top, share of the fundamental                                              1.347      1.544      1.865      <= 2      %     transistors
-Limiter output, peak, with the input terminated and kicked, through a real supply                       0.0009029  0.0009029  0.0009029  <= 1      mV    transistors
-Limiter output, peak, with the input terminated and kicked, through a real supply, with mismatch        0.006143              0.01175    <= 1      mV    transistors
-======================================================================================================  =========  =========  =========  ========  ====  ============
+======================================================================================================  ========  =======  ========  ========  ======  ============
+Parameter                                                                                               Min       Typ      Max       Limit     Unit    Source
+======================================================================================================  ========  =======  ========  ========  ======  ============
+Supply current at 1.8 V, 27 C, typical                                                                  242.6     242.6    242.6     <= 270    uA      transistors
+Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level                            -0.7356   -0.1762  -0.08514  >= -3     dB      transistors
+Audio buffer phase margin                                                                               93.17     95.29    96.03     >= 55     deg     transistors
+Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span  0.9741    1.032    1.108     <= 3      %       transistors
+Centre error after one trim at 27 C and 1.8 V, with mismatch                                            0.06207   0.4727   4.57      <= 15     kHz     transistors
+Centre error before trim, at the nominal code 15, reported only (stretch)                               0.5987    2.982    15.52     reported  kHz     transistors
+Recovered-audio THD at 31 mV input, 75 kHz deviation, 1 kHz                                             1.695     1.987    1.987     <= 3      %       model
+AM rejection at 10 mV input with 30% AM                                                                 75.35     80       88.99     >= 30     dB      model
+Model against transistors on discriminator slope                                                        0.04183   0.328    1.124     <= 10     %       model
+Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, typical             1         1        1         >= 1              transistors
+Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, every corner        1         1        1         >= 1              transistors
+S/N at 10 mV input and 22.5 kHz deviation, noise estimated from .noise (stretch)                        51.52     52.5     53.34     >= 50     dB      model
+Limiter output for 1 mV peak at 10.7 MHz, relative to its large-signal level (stretch)                  -2.688    -0.5492  -0.2111   >= -3     dB      transistors
+Self-checking bench of the trim decoder against its model                                               0         0        0         <= 0              RTL
+Unknown outputs of the trim decoder in the Icarus reset test                                            0         0        0         <= 0              RTL
+Routing and DRC violations of the decoder after the stock OpenROAD flow                                 0         0        0         <= 0              routed gates
+Worst slack of the decoder at the slow corner with 5% derate                                            1.323     1.323    1.323     >= 0      ns      routed gates
+Worst slack of the decoder at the fast corner with 5% derate                                            0.4752    0.4752   0.4752    >= 0      ns      routed gates
+Port amplifier output, peak differential, as a multiple of 2nUT                                         5.032     6.244    7.787     >= 3              transistors
+Port amplifier input, peak differential, the lesser of both ports                                       24.49     25.85    27.17     >= 20     mV      transistors
+Third harmonic at the bridge top, share of the fundamental                                              0.6357    0.7764   1.118     <= 1.5    %       transistors
+THD of the static S-curve, fitted to degree 4 and driven by a 75 kHz sine, on the transistors           1.584     1.731    1.809     <= 2.5    %       transistors
+Model THD against the transistors' static S-curve THD at 31 mV, at the trimmed code                     0.1068    0.2545   0.2545    <= 0.5    points  model
+Limiter output, peak, with the input terminated and kicked, through a real supply                       0.00121   0.00121  0.00121   <= 1      mV      transistors
+Limiter output, peak, with the input terminated and kicked, through a real supply, with mismatch        0.006939           0.02019   <= 1      mV      transistors
+======================================================================================================  ========  =======  ========  ========  ======  ============
 
 Where a transistor run includes the drawn core, it is simulated from its
 extraction (capacitance only), and the other blocks from their schematics
@@ -115,8 +119,9 @@ The model figures come from a Python model of the whole macro
 (python/nq/model.py) whose parameters are simulated at each corner by the
 model bench: the limiter's compression and AM-to-PM, the bridge's
 resistors and tap loads, the port amplifiers' delay against level, the
-Gilbert cell's output against port phase, the buffer's static transfer
-and poles, and noise densities from .noise. THD is read at 31 mV, 75 kHz
+Gilbert cell's output against port phase with the top's second and third
+harmonics carried through the bridge to both ports, the buffer's static
+transfer and poles, and noise densities from .noise. THD is read at 31 mV, 75 kHz
 deviation and 1 kHz. AM rejection compares the tone of 30% AM at 1 kHz with
 the tone of a 75 kHz deviation at 1 kHz, both at 10 mV at 10.700 MHz. Both
 are read at the code that the product's own search chooses at 27 C and
@@ -137,9 +142,14 @@ duty cycle and not the phase. The limiter's jitter is common to both ports
 and reaches the audio only through the bridge's delay difference. The
 buffer's own noise behind the Gilbert loads is added directly.
 
-The model and the transistors agree on the discriminator's slope: the
-model bench runs one settled whole-macro staircase at code 15 (10.675 and
-10.725 MHz) at each corner and compares the two slopes.
+The model and the transistors are compared on two figures. The model
+bench runs a settled seven-point whole-macro sweep at 31 mV at the
+searched code at each corner. Its secant over 10.675 to 10.725 MHz is
+compared with the model's slope, and the THD of its static S-curve (the
+seven points fitted by a polynomial of degree 4 and driven by a 75 kHz
+sine) with the model's THD. A 1 kHz tone is slow against every settling
+time of the discriminator, so the audio follows the static S-curve
+(the whole-macro FM transients below agree with it).
 
 The model bench also prints the figures below at each corner, from the
 same CI run. THD either side is read with the carrier 5 kHz above and
@@ -153,17 +163,21 @@ and every run of the CI run passed that check.
 =============================================  ==========  ==========  ==========
 Figure                                         tt          slow        fast
 =============================================  ==========  ==========  ==========
-Trim code from the search at 27 C and 1.8 V    17          24          7
-Code that centres the model at the corner      16          23          9
-Trimmed centre against 10.700 MHz (kHz)        -0.92       -2.11       +3.22
-THD 5 kHz above the trimmed centre (%)         1.10        1.06        1.43
-THD 5 kHz below the trimmed centre (%)         1.63        1.48        1.93
-Slope, model (mV/kHz)                          -1.215      -1.293      -1.117
-Slope, transistors (mV/kHz)                    -1.244      -1.315      -1.121
-AM rejection 15 kHz off centre (dB)            78.9        74.8        83.5
-Noise, LO port jitter (uV rms)                 26.6        26.1        27.5
-Noise, RF port jitter (uV rms)                 28.2        27.8        28.9
-Noise, limiter jitter (uV rms)                 8.2         7.2         9.3
+Trim code from the search at 27 C and 1.8 V    16          24          7
+Code that centres the model at the corner      17          23          9
+Trimmed centre against 10.700 MHz (kHz)        +1.20       -1.45       +2.96
+THD, transistors' static S-curve (%)           1.73        1.59        1.82
+THD, model's static S-curve (%)                1.99        1.70        1.96
+THD 5 kHz above the trimmed centre (%)         1.78        1.57        1.75
+THD 5 kHz below the trimmed centre (%)         2.10        1.91        2.01
+Top's third harmonic at 10.700 MHz (%)         0.72        0.59        0.97
+Top's second harmonic at 10.700 MHz (%)        7.97        8.06        7.67
+Slope, model (mV/kHz)                          -1.203      -1.288      -1.083
+Slope, transistors (mV/kHz)                    -1.207      -1.302      -1.082
+AM rejection 15 kHz off centre (dB)            80.0        75.3        90.4
+Noise, LO port jitter (uV rms)                 25.7        25.0        25.8
+Noise, RF port jitter (uV rms)                 27.2        26.6        27.1
+Noise, limiter jitter (uV rms)                 8.1         7.0         9.0
 Noise, buffer and Gilbert loads (uV rms)       24.4        23.7        24.8
 =============================================  ==========  ==========  ==========
 

@@ -8,8 +8,10 @@ design_review.rst  findings of the plan's design review
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases by hand and with a phasor model of the bridge, and
 no circuit was simulated then. A second reading of the plan added the cases
-of section 3, and a review of the first cut as built added the findings of
-section 4. Each row below gives the failing case, its severity, the fix
+of section 3, a review of the first cut as built added the findings of
+section 4, a review of the built specification and of the second phase's
+plan those of section 5, and a review of the push-pull drive those of
+section 6. Each row below gives the failing case, its severity, the fix
 that the design took, and the bench or test that now covers it. A cover that
 is not built yet is listed in ``signoff/pending``. Figures in the fixes of
 sections 2 and 3 come from the whole sign-off run on commit 21cf667, on the

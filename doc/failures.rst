@@ -217,6 +217,492 @@ vdd and the sink's at its replica level. With 300 kOhm bias resistors the
 ladders' last nodes lost a quarter of their swing (whole-macro transients
 at 10.625 MHz, slow and fast). They are 1.1 MOhm.
 
+1.20 Third harmonic cancelled in the drive
+------------------------------------------
+
+The top's third harmonic (1.35 to 1.86% of the fundamental over the
+corners and band) set the transistors' static-S-curve THD, 2.17% at tt and
+3.03% at fast (the design review, finding 33). The sink's ladder is now fed
+from a delay stage in nq_follower, a limiting pair that re-limits the first
+node of the follower's ladder (n1p) and of a matching section from lim_n
+(n1d). A limiter turns the RC lag of those nodes into a time delay, and a
+time delay turns the third harmonic by three times the fundamental's angle,
+which no filter does. The sink's path then lags the follower's, and the
+two paths' third harmonics meet nearly in antiphase at the top. The
+stage's output late_n lags lim_n by 66 to 75 degrees at the fundamental,
+and the sink's gate sits 140 to 143 degrees from the follower's gate
+instead of 182. Each side of the pair has its own 4 uA tail, with 2 pF
+between the two sources, so that the stage has gain at the IF only
+(section 1.26).
+
+Three decks were used for the study, all run by hand under the sign-off
+tool's .spiceinit, with the extracted core of commit 6fd7afc:
+
+* The drive deck holds the bias, limiter, follower and extracted core on
+  the resonator, with the trim lines held at the corner's trimmed code (17
+  at tt, 24 at slow, 7 at fast) through 1 kOhm, and no decoder or buffer.
+  A 10 mV source behind 1 kOhm steps from 10.625 MHz (9 us) to 10.700 and
+  10.775 MHz (5 us each), and the harmonics are read over the last 20
+  periods of each step.
+* The AC deck holds the bias, follower and extracted core, with each
+  limiter output driven by an AC current into the last stage's 80 kOhm and
+  0.23 pF.
+* The hand sweep is the sweep bench's own corner deck (the 60 us staircase
+  of seven points) at the same fixed codes, with the candidate's cells,
+  read as the bench reads it.
+
+The landed drive gave the figures below in the drive deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Top, least (mV)
+     - Top's third harmonic (%)
+     - Port input, least (mV)
+   * - fast
+     - 64.4
+     - 1.44 to 1.89
+     - 26.48
+   * - slow
+     - 58.1
+     - 1.12 to 1.36
+     - 24.09
+
+In the AC deck at fast, 1 A into lim_p gave 5233 V at the top at
+10.7 MHz and 231 V at 32.1 MHz, and 1 A out of lim_n, the sink's path,
+gave 4879 V and 269 V. The two contributions lie 29.5 degrees apart at
+10.7 MHz and 17 degrees apart at 32.1 MHz, so both harmonics add. A delay
+of about 66 degrees in the sink's path alone puts the third harmonics
+180 degrees apart and the fundamentals 36 degrees apart, for 0.14 dB of
+fundamental, where paths in phase would lose 1.25 dB. The two paths carry
+nearly equal third harmonic at the top (231 and 269 V), so most of it can
+cancel.
+
+1.21 Sink ladder from the stage ahead of the last
+-------------------------------------------------
+
+The sink's ladder was fed from xs4's output o4n, brought out of the
+limiter in a copy of the cells (drive deck, fast). The top's third
+harmonic rose to 2.04% at 10.625 MHz, the top fell from 64.4 to 48.5 mV
+and the lesser port input from 26.48 to 19.93 mV. o4p leads lim_p by
+41 degrees at the fundamental, but that lead is mostly the last stage's RC
+pole, not a delay, and the third harmonic's phase against the fundamental
+differs by 64 degrees between the two nodes instead of the 123 degrees of
+a delay. The square at o4 also carries more third harmonic, 24.5% of its
+fundamental against 16.2% at lim_p. It was dropped.
+
+1.22 Harmonic placed against the bridge law's curvature
+-------------------------------------------------------
+
+Placing the top's third harmonic at the phase where its term cancels the
+bridge law's curvature was not built on its own. With the ladders'
+minimum-phase filters, the harmonic's phase against the fundamental moves
+only with its level. Each added pole turns it by 3 atan(x) - atan(3x) and
+filters it, so a large turn needs further poles at about 5 dB of
+fundamental each (finding 34). An all-pass section, a capacitor from lim_n
+into the follower's ladder in place of a shunt, turns it without that
+loss but also without the shunt's filtering. The delay stage places the
+residual as well as cancelling most of it. Tapping the split-tail delay stage of
+section 1.26 at the second ladder nodes instead of the first (hand sweep,
+fast) took the THD to 0.57% with 0.61% of third harmonic at the top, below the 1.73% that a
+pure sine at the top gives, but the lesser port input fell to 22.84 mV,
+which would leave the crossing with fast transistors and slow passives
+near 18 mV. The chosen design keeps the port inputs at the landed level.
+
+The phase that the harmonic wants was measured once on an ideal top: the
+extracted core, buffer and resonator driven at the top through 1 Ohm by
+68 mV of fundamental plus 1.6% of third harmonic at a set phase, on the
+sweep's seven-step staircase at the corner's trimmed code (hand decks
+under the tool's .spiceinit, cells of commit 6fd7afc). The phase is that
+of the harmonic against three times the fundamental's, both as sines.
+The results are given below.
+
+==========  ===========  ==========  ==========  ==========
+Corner      H3 phase     S-curve H2  S-curve H3  THD
+==========  ===========  ==========  ==========  ==========
+fast        no H3        1.58%       0.70%       1.73%
+fast        0 deg        0.50%       0.71%       0.87%
+fast        45 deg       0.84%       0.48%       0.96%
+fast        90 deg       1.59%       0.37%       1.64%
+fast        135 deg      2.34%       0.44%       2.39%
+fast        180 deg      2.66%       0.65%       2.75%
+fast        225 deg      2.35%       0.91%       2.53%
+fast        270 deg      1.58%       1.05%       1.89%
+tt          no H3        1.04%       0.72%       1.26%
+tt          0 deg        0.04%       0.59%       0.60%
+tt          180 deg      2.05%       0.81%       2.21%
+slow        no H3        0.83%       0.78%       1.14%
+slow        0 deg        0.06%       0.59%       0.60%
+slow        180 deg      1.74%       0.94%       1.98%
+==========  ===========  ==========  ==========  ==========
+
+The S-curve's second harmonic goes as about 1.58 - 1.08 cos(phase) at
+fast, so the landed drive, which read 3.03%, had its harmonic near
+180 degrees, the worst phase. A harmonic of the same size near 0 degrees
+would halve the pure sine's figure at every corner, but the
+minimum-phase ladders cannot turn it there within the port-input row.
+
+1.23 Delay stage fed from the limiter outputs
+---------------------------------------------
+
+The first delay stage took lim_p and lim_n through a 110 kOhm section with
+a 2 um NMOS shunt of its own and 0.2 pF of coupling, into a pair with a
+6-finger tail from vbn and 130 kOhm loads, its gates at 0.5 vdd (drive
+deck, fast and slow). The top's third harmonic fell to 0.15 to 0.26% at
+fast and 0.19 to 0.41% at slow, but the lesser port input fell to 19.65 mV
+at fast and 17.22 mV at slow. The extra section loaded the limiter outputs
+(lim_p fell from 337 to 283 mV at slow), and 6 uA into 130 kOhm gave the
+sink's ladder 0.78 V where lim_n gives 1 V, so the sink's gate fell from
+79 to 49 mV at slow. It was dropped.
+
+1.24 Delay stage from the first ladder nodes
+--------------------------------------------
+
+The stage was then fed from n1p and a matching section from lim_n (n1d),
+so that both limiter outputs keep the landed load, with 0.4 pF of coupling
+and an 8-finger tail. With its gates at 0.4 vdd (drive deck), the tail
+fell to 0.02 to 0.13 V at slow and the sink's gate carried 7.2% of second
+harmonic. The lesser port input read 19.05 mV at slow with the sink
+ladder's first section at 60 kOhm and 17.30 mV with it at 110 kOhm. At
+0.5 vdd with a first section of 40 kOhm, the hand sweep gave the figures
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - THD (%)
+     - H2 (%)
+     - Top's third harmonic (%)
+     - Port input (mV)
+     - Linearity (%)
+   * - tt
+     - 1.21
+     - 1.20
+     - 0.47
+     - 22.73
+     - 0.75
+   * - slow
+     - 1.36
+     - 1.33
+     - 0.47
+     - 21.56
+     - 0.84
+   * - fast
+     - 1.34
+     - 1.31
+     - 0.57
+     - 23.98
+     - 0.90
+
+The port input stayed about 2.2 mV below the landed at slow and fast,
+which would cost about 0.8 dB of S/N at fast and take the crossing with
+fast transistors and slow passives (20.6 mV landed) below 20 mV. The
+stage's coupling loaded n1p, and the follower's gate fell from 95.5 to
+86.0 mV at fast. It was dropped.
+
+1.25 First shunt narrowed
+-------------------------
+
+The follower's first shunt (xc1p) and the n1d shunt were narrowed from 4
+to 2.2 um, so that n1p keeps its landed capacitance with the stage's
+coupling on it. The hand sweep gave the figures below for two first
+sections of the sink's ladder, with the gates at 0.5 vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sink ladder's first section
+     - Corner
+     - THD (%)
+     - Top's third harmonic (%)
+     - Port input (mV)
+   * - 40 kOhm
+     - slow
+     - 1.31
+     - 0.48
+     - 23.09
+   * - 40 kOhm
+     - fast
+     - 1.35
+     - 0.71
+     - 25.63
+   * - 20 kOhm
+     - slow
+     - 1.49
+     - 0.56
+     - 24.13
+   * - 20 kOhm
+     - fast
+     - 1.51
+     - 0.88
+     - 26.64
+
+With 20 kOhm every port input is back at or above the landed, for
+0.15 points of THD and 0.2 points of third harmonic. The tail still fell
+to 0.12 V at slow (drive deck), so the gates were raised to 0.55 vdd, from
+a divider of 4.4 MOhm (0.4 uA). That design (commit f8dce8a) gave the
+figures below on the sweep bench (signoff sim at each corner, trimmed as
+the bench trims).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - THD (%)
+     - Top's third harmonic (%)
+     - Port input (mV)
+     - Linearity (%)
+   * - tt
+     - 1.51
+     - 0.66
+     - 25.32
+     - 0.90
+   * - slow
+     - 1.49
+     - 0.58
+     - 24.06
+     - 0.90
+   * - fast
+     - 1.49
+     - 0.86
+     - 26.55
+     - 0.95
+
+The supply bench read 242.6 uA at tt, the model bench 51.45 dB of S/N at
+fast, and the crossings (sweep bench, no mismatch) 1.96% of THD and
+20.68 mV of port input with fast transistors and slow passives, 1.60%
+and 29.55 mV with slow transistors and fast passives, and 1.58% and
+26.18 mV at ff, 70 C and 1.62 V with passives low. It failed the quiet
+bench (section 1.26).
+
+1.26 Quiet input with one shared tail
+-------------------------------------
+
+With the delay stage of section 1.25, the quiet bench at the slow corner
+read 518 mV, and 3.6 to 627 mV over six mismatch samples (signoff sim of
+the quiet bench at slow with 6 samples). The kick grew into an oscillation
+at 1.26 MHz with 36 uA peak-to-peak in the vss pin, and the same deck with
+the vss pin's impedance removed read 0.0052 mV (hand runs of the bench's
+deck). When the chain is not limiting, the stage gives the sink's path
+about 23 dB of small-signal gain, and the interstage high-pass corners
+near 0.8 MHz pass 1.26 MHz, so the top's swing into R1 and R2 closed the
+loop through vss. Matching dummy sections on lim_n and on late_p read
+518 mV again. Bias resistors of 110 kOhm at the stage's gates, a 3 MHz
+high-pass, read 0.0117 mV, but the top's third harmonic returned to 1.70%
+at fast and the port input fell to 23.65 mV (drive deck).
+
+The pair's tail was then split into one 4-finger tail a side, with a MIM
+capacitor between the sources, so that the pair has no differential gain
+at low frequencies. The capacitor's lead at the IF shortens the delay,
+and the figures below were read at fast (drive deck) and at slow (quiet
+deck, nominal devices).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source capacitor
+     - Load capacitor (um wide)
+     - Sink ladder's first section
+     - Top's third harmonic, fast (%)
+     - Port input, fast (mV)
+     - Quiet, slow (mV)
+   * - 1 pF
+     - 6.2
+     - 20 kOhm
+     - 1.40
+     - 27.78
+     - 0.0083
+   * - 2 pF
+     - 6.2
+     - 20 kOhm
+     - 1.14
+     - 27.34
+     - 0.0109
+   * - 4 pF
+     - 6.2
+     - 20 kOhm
+     - 1.01
+     - 27.07
+     - 0.251
+   * - 2 pF
+     - 9.2
+     - 20 kOhm
+     - 0.91
+     - 25.51
+     - not run
+   * - 2 pF
+     - 7.7
+     - 20 kOhm
+     - 1.00
+     - 26.22 (hand sweep)
+     - not run
+
+At 4 pF the quiet figure rose 23 times, too close to a loop, and a slower
+load took the port input at fast below the landed 26.19 mV. The hand
+sweep of the 7.7 um load gave 1.72% of THD at fast and 1.45% at slow, and
+of the 6.2 um load 1.81% at fast, 1.58% at slow and 1.59% at tt (code 17).
+The 2 pF capacitor with the 6.2 um load was kept, because its port input
+at fast, 27.17 mV, holds the crossing with fast transistors and slow
+passives above 20 mV.
+
+1.27 Sink's return capacitor
+----------------------------
+
+xcg was 48 PMOS fingers of 10 um by 10 um. The models hold no channel
+resistance (acnqsmod and trnqsmod are zero), and the design review,
+finding 32, estimates about 113 Ohm of it at slow in series with the
+sink's degeneration. It is now 240 fingers of 10 um by 2 um, the same gate
+area, for which the same estimate gives about 5 Ohm. AC runs of the
+capacitor alone at its gate level under the tool's settings read 35.6 pF
+at tt, 33.6 pF at slow and 36.2 pF at fast (35.2, 33.1 and 35.8 pF for
+the landed fingers). The sink's current, read through a 0 V source in
+series with its mirror in the drive deck, is 59.6 uA at tt, 61.7 uA at
+slow and 57.8 uA at fast. The landed cell read 61.6 uA at slow in the
+same deck, not the 72 uA that finding 32 gives. In the drive deck at
+fast, the new fingers moved the top by 0.02 mV against the landed ones.
+
+1.28 Sign-off runs of the chosen drive
+--------------------------------------
+
+The chosen drive is that of commit a8c4799. Its cells gave the figures
+below on the sweep bench (signoff sim signoff/neper_quad.toml sweep at each
+corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - THD (%)
+     - H2 (%)
+     - H3 (%)
+     - Top's third harmonic (%)
+     - Port input (mV)
+     - Port margin
+     - Linearity (%)
+     - Trim code
+   * - tt
+     - 1.73
+     - 1.72
+     - 0.19
+     - 0.78
+     - 25.85
+     - 6.24
+     - 1.03
+     - 16
+   * - slow
+     - 1.58
+     - 1.55
+     - 0.33
+     - 0.64
+     - 24.49
+     - 7.79
+     - 0.97
+     - 24
+   * - fast
+     - 1.81
+     - 1.80
+     - 0.18
+     - 1.12
+     - 27.17
+     - 5.03
+     - 1.11
+     - 7
+
+The sweep was monotonic at every corner. The crossings gave the figures
+below (signoff sim signoff/macro/crossings.toml sweep, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - THD (%)
+     - Top's third harmonic (%)
+     - Port input (mV)
+     - Port margin
+     - Linearity (%)
+   * - fast_low
+     - 1.87
+     - 1.09
+     - 26.77
+     - 4.93
+     - 1.15
+   * - slow_passives_low
+     - 1.90
+     - 1.52
+     - 30.05
+     - 5.90
+     - 1.10
+   * - fast_passives_high
+     - 1.99
+     - 0.50
+     - 21.19
+     - 6.61
+     - 1.28
+   * - slow_hot
+     - 1.96
+     - 1.22
+     - 29.10
+     - 4.58
+     - 1.20
+   * - slow_high
+     - 1.69
+     - 0.70
+     - 24.85
+     - 7.96
+     - 1.01
+
+The other benches gave the figures below, each from signoff sim
+signoff/neper_quad.toml at the corners named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Corners
+     - Result
+   * - supply
+     - idd_ua
+     - tt
+     - 242.6 uA
+   * - model
+     - snr_db
+     - tt, slow, fast
+     - 52.56, 53.37, 51.58 dB
+   * - quiet
+     - quiet_mv
+     - tt, and 6 mismatch samples
+     - 0.0012 mV, 0.0008 to 0.0014 mV
+   * - quiet
+     - quiet_mv
+     - slow, and 6 mismatch samples
+     - 0.0109 mV, 0.0069 to 0.0202 mV
+   * - limiter
+     - level_2mv_db
+     - tt, slow, fast
+     - -0.09 to -0.74 dB, worst at fast
+   * - buffer
+     - phase_margin_deg
+     - tt
+     - 95.3 degrees
+   * - centre
+     - error_khz, 6 mismatch samples
+     - tt, slow, fast
+     - at most 0.80, 3.42 and 4.57 kHz
+
+In these runs the buffer bench ran at tt alone and the crossings ran the
+sweep bench alone, without mismatch. The whole sign-off run of .ci/run on
+commit a1e2bf4, whose table is in README.md, section 1, then met every row
+at tt, slow and fast with this drive. The Monte Carlo of the trim was not
+run on it.
+
+The top's second harmonic rose from 3.8 to 4.5% to 8.4 to 9.5% (sweep
+bench), because the push-pull cancels even harmonics only with its gates
+in antiphase, and they now sit 140 degrees apart. The static THD stays
+below the landed at every corner and crossing.
+
 2. Benches
 ==========
 
@@ -322,6 +808,17 @@ push-pull drive its slow corner's long sweep passed the ngspice runner's
 fixed 900 s time-out and the check stopped without a figure (make settling
 on commit 1d1cad8). The time-out now scales with the same stretch factor,
 and the corner, run again alone, agreed within 0.0769% of span.
+
+2.9 Start of the FM tone's record
+---------------------------------
+
+The tone bench (python/nq/tone.py) reads the last whole period of the
+tone from a record that tran starts writing after the settling time. A
+shortened run of its deck at tt (a 20 kHz tone after 30 us, on the cells
+of commit 6fd7afc) stopped with "record spans 4.99999e-05 s, less than one
+period", because the first saved point falls just after the start given
+to tran. The deck now starts the record 2 us early. The same record, read
+again, gave 2.29% of THD at that tone (H2 2.09%, H3 0.92%).
 
 3. Run time
 ===========

@@ -7,8 +7,8 @@ import numpy as np
 from nq.measure import MeasurementError
 
 
-def _whole_periods(time_s, volts, freq_hz, cycles):
-    """Uniform grid over whole periods at the end of the record, with its samples."""
+def _record(time_s, volts, freq_hz):
+    """Time and samples as arrays, checked for shape, order and finite values."""
     time_s = np.asarray(time_s, dtype=float)
     volts = np.asarray(volts, dtype=float)
     if time_s.shape != volts.shape or time_s.ndim != 1:
@@ -19,7 +19,12 @@ def _whole_periods(time_s, volts, freq_hz, cycles):
         raise MeasurementError("time must rise at every sample")
     if not (np.isfinite(freq_hz) and freq_hz > 0):
         raise MeasurementError(f"frequency {freq_hz!r} is not a positive number")
+    return time_s, volts
 
+
+def _whole_periods(time_s, volts, freq_hz, cycles):
+    """Uniform grid over whole periods at the end of the record, with its samples."""
+    time_s, volts = _record(time_s, volts, freq_hz)
     available = int(np.floor((time_s[-1] - time_s[0]) * freq_hz + 1e-9))
     count = available if cycles is None else int(cycles)
     if count < 1 or count > available:
@@ -87,16 +92,7 @@ def record_lines(time_s, volts, freq_hz, orders=range(1, 11)):
     The integral runs by the trapezoidal rule on the record's own samples,
     not on a resampled grid, so that IF ripple far above the tone averages
     out instead of folding into it."""
-    time_s = np.asarray(time_s, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if time_s.shape != volts.shape or time_s.ndim != 1:
-        raise MeasurementError("time and voltage must be one-dimensional and of equal length")
-    if time_s.size < 16 or not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(volts))):
-        raise MeasurementError("record is too short or holds non-finite samples")
-    if not np.all(np.diff(time_s) > 0):
-        raise MeasurementError("time must rise at every sample")
-    if not (np.isfinite(freq_hz) and freq_hz > 0):
-        raise MeasurementError(f"frequency {freq_hz!r} is not a positive number")
+    time_s, volts = _record(time_s, volts, freq_hz)
     period = 1 / freq_hz
     start = time_s[-1] - period
     if start < time_s[0] - 1e-9 * period:

@@ -9,8 +9,10 @@ recovered audio around a mid-supply reference. It draws at most 270 uA from
 
 A five-stage capacitor-coupled limiter drives a push-pull source follower
 through two RC ladders, one from each limiter output. The follower's gate
-is fed from lim_p's ladder and the 60 uA sink's gate from lim_n's, in
-antiphase. The follower drives a resistor bridge: R1 = R2 form one arm, and the trimmed
+is fed from lim_p's ladder. The 60 uA sink's gate is fed from lim_n
+through a limiting delay stage, which lags by 66 to 75 degrees, and a
+ladder of its own, so that the third harmonics of the two paths nearly
+cancel at the bridge top. The follower drives a resistor bridge: R1 = R2 form one arm, and the trimmed
 R3 with an off-chip ceramic resonator forms the other. Where the
 resonator's reactance equals R3, tap B minus tap A lies at 90 degrees to
 the top minus tap A. Two identical port amplifiers re-limit those two
@@ -20,9 +22,9 @@ port amplifiers and the Gilbert cell form one drawn cell, nq_core, which
 every whole-macro bench simulates from its extracted netlist.
 
 ```
- if_in -C-[ limiter, 5 NMOS pairs ]- lim_p -[ RC ladder ]-C- follower gate -+
-                                     lim_n -[ RC ladder ]-C- sink gate -----+-[ push-pull, 60 uA ]-Cd-+- top -R1- tapA -R2- vss
-                                                                                                      +-[ R3 trim ]- res -resonator- board
+ if_in -C-[ limiter, 5 NMOS pairs ]- lim_p -[ RC ladder ]-C- follower gate ------+
+                                     lim_n -[ delay ]-[ RC ladder ]-C- sink gate -+-[ push-pull, 60 uA ]-Cd-+- top -R1- tapA -R2- vss
+                                                                                                            +-[ R3 trim ]- res -resonator- board
    top - tapA  -Cc-[ port amplifier ]-> quad gates      -+
    res - tapA  -Cc-[ port amplifier ]-> lower pair      -+-[ Gilbert cell ]-[ RC, OTA buffer ]- audio, audio_ref
  code[4:0] -[ trim decoder ]- 7 thermometer + 2 binary lines -> R3 trim
@@ -33,7 +35,7 @@ every whole-macro bench simulates from its extracted netlist.
 
 The table below is `spec/table.md` of the whole sign-off run
 `signoff run signoff/neper_quad.toml` made by .ci/run on a fresh clone of
-commit 24caf75, copied as the tool wrote it. The drawn core is simulated
+commit a1e2bf4, copied as the tool wrote it. The drawn core is simulated
 from its extraction with capacitance only, and the other blocks from their
 schematics with estimated wire loads. The tool's status column says "on
 the schematic" for every row of this configuration, while the cells that
@@ -45,39 +47,67 @@ The corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, -20 C, passives high)
 and fast (ff, 1.98 V, 70 C, passives low), with six fixed-seed mismatch
 samples a corner for the centre rows and at the slow corner for the
 quiet-input row. The run ended in SIGNOFF PASS, with every row met,
-the stretch rows included: S/N is 51.4 dB or more at every corner.
+the stretch rows included.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current at 1.8 V, 27 C, typical | at most 270 | 234.32 | uA | tt | 234.32 | 234.32 | met on the schematic |
-| Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -0.72696 | dB | fast | -0.72696 | -0.083278 | met on the schematic |
+| Supply current at 1.8 V, 27 C, typical | at most 270 | 242.58 | uA | tt | 242.58 | 242.58 | met on the schematic |
+| Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -0.73565 | dB | fast | -0.73565 | -0.085141 | met on the schematic |
 | Audio buffer phase margin | at least 55 | 93.174 | deg | slow | 93.174 | 96.032 | met on the schematic |
-| Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span | at most 3 | 1.8077 | % | fast | 1.146 | 1.8077 | met on the schematic |
-| Centre error after one trim at 27 C and 1.8 V, with mismatch | at most 15 | 4.3252 | kHz | fast sample 4 | 0.16936 | 4.3252 | met on the schematic |
-| Centre error before trim, at the nominal code 15, reported only | no limit | 4.171 | kHz | tt sample 1 | 0.80349 | 15.113 | measured on the schematic (stretch) |
-| Recovered-audio THD at 31 mV input, 75 kHz deviation, 1 kHz | at most 3 | 1.8346 | % | fast | 1.1694 | 1.8346 | met on the schematic |
-| AM rejection at 10 mV input with 30% AM | at least 30 | 74.724 | dB | slow | 74.724 | 82.406 | met on the schematic |
-| Model against transistors on discriminator slope | at most 10 | 2.3792 | % | tt | 0.3683 | 2.3792 | met on the schematic |
+| Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span | at most 3 | 1.1078 | % | fast | 0.97412 | 1.1078 | met on the schematic |
+| Centre error after one trim at 27 C and 1.8 V, with mismatch | at most 15 | 4.5701 | kHz | fast sample 1 | 0.062074 | 4.5701 | met on the schematic |
+| Centre error before trim, at the nominal code 15, reported only | no limit | 5.7466 | kHz | tt sample 1 | 0.59871 | 15.52 | measured on the schematic (stretch) |
+| Recovered-audio THD at 31 mV input, 75 kHz deviation, 1 kHz | at most 3 | 1.9867 | % | tt | 1.6955 | 1.9867 | met on the schematic |
+| AM rejection at 10 mV input with 30% AM | at least 30 | 75.352 | dB | slow | 75.352 | 88.991 | met on the schematic |
+| Model against transistors on discriminator slope | at most 10 | 1.1236 | % | slow | 0.041829 | 1.1236 | met on the schematic |
 | Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| S/N at 10 mV input and 22.5 kHz deviation, noise estimated from .noise | at least 50 | 51.364 | dB | fast | 51.364 | 53.229 | met on the schematic (stretch) |
-| Limiter output for 1 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -2.6596 | dB | fast | -2.6596 | -0.20786 | met on the schematic (stretch) |
+| S/N at 10 mV input and 22.5 kHz deviation, noise estimated from .noise | at least 50 | 51.521 | dB | fast | 51.521 | 53.345 | met on the schematic (stretch) |
+| Limiter output for 1 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -2.6879 | dB | fast | -2.6879 | -0.21114 | met on the schematic (stretch) |
 | Self-checking bench of the trim decoder against its model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs of the trim decoder in the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the decoder after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst slack of the decoder at the slow corner with 5% derate | at least 0 | 1.3228 | ns | tt | 1.3228 | 1.3228 | met |
 | Worst slack of the decoder at the fast corner with 5% derate | at least 0 | 0.4752 | ns | tt | 0.4752 | 0.4752 | met |
-| Port amplifier output, peak differential, as a multiple of 2nUT | at least 3 | 5.0374 |  | fast | 5.0374 | 7.787 | met on the schematic |
-| Port amplifier input, peak differential, the lesser of both ports | at least 20 | 23.778 | mV | slow | 23.778 | 26.186 | met on the schematic |
-| Third harmonic at the bridge top, share of the fundamental | at most 2 | 1.8645 | % | fast | 1.3466 | 1.8645 | met on the schematic |
-| Limiter output, peak, with the input terminated and kicked, through a real supply | at most 1 | 0.00090288 | mV | tt | 0.00090288 | 0.00090288 | met on the schematic |
-| Limiter output, peak, with the input terminated and kicked, through a real supply, with mismatch | at most 1 | 0.011746 | mV | slow sample 4 | 0.0061434 | 0.011746 | met on the schematic |
+| Port amplifier output, peak differential, as a multiple of 2nUT | at least 3 | 5.0324 |  | fast | 5.0324 | 7.7866 | met on the schematic |
+| Port amplifier input, peak differential, the lesser of both ports | at least 20 | 24.49 | mV | slow | 24.49 | 27.169 | met on the schematic |
+| Third harmonic at the bridge top, share of the fundamental | at most 1.5 | 1.1179 | % | fast | 0.63572 | 1.1179 | met on the schematic |
+| THD of the static S-curve, fitted to degree 4 and driven by a 75 kHz sine, on the transistors | at most 2.5 | 1.8092 | % | fast | 1.5839 | 1.8092 | met on the schematic |
+| Model THD against the transistors' static S-curve THD at 31 mV, at the trimmed code | at most 0.5 | 0.25453 | points | tt | 0.10677 | 0.25453 | met on the schematic |
+| Limiter output, peak, with the input terminated and kicked, through a real supply | at most 1 | 0.0012102 | mV | tt | 0.0012102 | 0.0012102 | met on the schematic |
+| Limiter output, peak, with the input terminated and kicked, through a real supply, with mismatch | at most 1 | 0.020185 | mV | slow sample 5 | 0.0069385 | 0.020185 | met on the schematic |
 
-The last five rows are the project's own: the port amplifiers' output as a
+The last seven rows are the project's own: the port amplifiers' output as a
 multiple of 2nUT at the corner's temperature, the lesser of the two port
 amplifiers' inputs and the third harmonic at the bridge top, each the
-worst of 10.625, 10.700 and 10.775 MHz, and the quiet-input run through a
-real supply at typical and, with mismatch, at the slow corner (section 5).
+worst of 10.625, 10.700 and 10.775 MHz, the THD of the transistors' own
+static S-curve and the model's distance from it, and the quiet-input run
+through a real supply at typical and, with mismatch, at the slow corner
+(section 5).
+
+The static S-curve's THD is read by fitting the sweep's seven points with a
+polynomial of degree 4 and driving it with a 75 kHz sine about
+10.700 MHz (python/nq/measure.py). The sweep bench reads it at 10 mV,
+and the model bench at 31 mV from a seven-point whole-macro sweep of its
+own at the trimmed code, which also gives the transistor slope that the
+model is compared on. A 1 kHz tone is slow against every settling time of
+the discriminator, so the audio follows the static S-curve, and the FM
+transients of section 4 agree with it. The model carries the top's second
+and third harmonics, which the drive's block run reads at the band centre
+and edges, into its comparator run.
+
+The figures below were printed by the same run's sweep and model benches.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Trim code from the search at 27 C and 1.8 V | 16 | 24 | 7 |
+| Static S-curve THD at 10 mV, sweep bench (%) | 1.73 | 1.58 | 1.81 |
+| its second and third harmonics (%) | 1.72, 0.19 | 1.55, 0.33 | 1.80, 0.18 |
+| Static S-curve THD at 31 mV, model bench (%) | 1.73 | 1.59 | 1.82 |
+| Model THD at 31 mV (%) | 1.99 | 1.70 | 1.96 |
+| Top's third harmonic at 10.700 MHz, model bench's block run (%) | 0.72 | 0.59 | 0.97 |
+| Top's second harmonic at 10.700 MHz, sweep bench, worst of three frequencies (%) | 8.99 | 8.38 | 9.51 |
+| Model S/N (dB) | 52.50 | 53.34 | 51.52 |
 
 The drawn core has its own configuration, `signoff/nq_core.toml`, of kind
 analog. In the same CI run it ended in SIGNOFF PASS with zero DRC errors
@@ -103,7 +133,7 @@ caught. The table lists them.
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/limiter_load_decimal.patch | the limiter's gain-stage loads typed 3.92 um long instead of 39.2 um | row limiting_2mv, limiter bench |
-| tests/faults/buffer_feedback_decade.patch | the audio buffer's feedback arms typed 3000 um long instead of 300 um, a gain of 7.5 that clips the audio | row thd, model bench (21.6 to 28.3% over the corners) |
+| tests/faults/buffer_feedback_decade.patch | the audio buffer's feedback arms typed 3000 um long instead of 300 um, a gain of 7.5 that clips the audio | row thd, model bench (21.8 to 27.1% over the corners) |
 | tests/faults/decoder_segment_early.patch | the thermometer compares code[4:2] >= k instead of > k, so each segment turns on one step early | row logic_bench, logic bench (56 failures) |
 | tests/faults/core_channel_squeezed.patch | the routing channel under the Gilbert cell squeezed from 8 um to 2 um | LVS of the drawn core |
 
@@ -155,20 +185,17 @@ The figures below were measured once, and are not timed tests.
 
 | Quantity | Value | Run |
 |---|---|---|
-| CPU time of .ci/run, user plus sys | 7791 s | `/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME on a fresh clone of commit 24caf75, 8 cores; its wall time was 1603 s |
-| CPU time of the supply bench's tt deck (4 us whole-macro transient, 0.5 ns maximum step) | 22.0 s | `/usr/bin/time ngspice -b run.sp` with the sign-off tool's .spiceinit, in a copy of that CI run's supply tt folder, on the same machine right after it, machine otherwise idle, the least of two |
-| CPU time of the same deck of commit 580a159, the class-A drive | 19.1 s | the same command in the same session, the least of two |
+| CPU time of .ci/run, user plus sys | 8941 s | `/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME on a fresh clone of commit a1e2bf4, 8 cores, while the two transients of `make thd` and, for its last 10 minutes, `make noisecheck` ran beside it; its wall time was 2509 s |
+| CPU time of the supply bench's tt deck (4 us whole-macro transient, 0.5 ns maximum step) | 20.3 s | `/usr/bin/time ngspice -b run.sp` with the sign-off tool's .spiceinit, in a copy of the supply tt folder of `signoff sim` on the cells of that commit, on the same machine in the same session, just before the CI run with the machine otherwise idle, the least of two |
+| Their ratio | 441 | |
 | CPU time of the decoder's flow bench | 98 s | printed by the flow bench in the same CI run |
 
-The earlier CI run on commit 0680934 took 5164 s on a machine on which
-that era's supply deck took 11.6 s. The same deck of the class-A drive
-takes 19.1 s here, so this machine is about 1.65 times slower, and the
-7791 s above correspond to about 4,700 s there. Against the push-pull
-deck itself, CI costs 354 supply decks, where it cost 445 before. The
-push-pull drive makes each whole-macro microsecond about 15% dearer (its
-NMOS-gate capacitors account for most of it, doc/failures.rst, section
-3.5). On a 2-core machine of this speed the CPU time above is about 65
-minutes of CI's 120.
+The CI run costs 441 supply decks, where the run on commit 24caf75 cost
+354. The model bench now reads a seven-point sweep of its own at the
+trimmed code instead of a two-point one at code 15 (44 us more of
+whole-macro transient a run, six runs with the buffer fault's), and its
+limiter block run two more frequency steps of 3.5 us. On a 2-core
+machine of this speed the CPU time above is about 75 minutes of CI's 120.
 
 The Monte Carlo of the production trim, `make montecarlo`, ran the
 production command on 100 fixed-seed mismatch samples at tt (seeds 1 to
