@@ -504,3 +504,24 @@ def test_timed_run_reports_cpu_and_fails_on_errors(tmp_path):
     broken = (Path(__file__).parent / "cases" / "spice" / "syntax_error.sp").read_text()
     with pytest.raises(SimulationError):
         noisecheck.run_timed(broken, tmp_path / "broken", "syntax_error", [], 60)
+
+
+# ------------------------------------------------------------------------------
+# Model of the same code
+# ------------------------------------------------------------------------------
+
+def test_model_is_built_for_the_transients_code(monkeypatch):
+    seen = {}
+
+    def simulate(header, netlist, folder, conditions, code):
+        seen["code"] = code
+        return "blocks"
+
+    monkeypatch.setattr(noisecheck.blocks, "simulate", simulate)
+    monkeypatch.setattr(noisecheck.model, "from_blocks", lambda found: found)
+    monkeypatch.setattr(noisecheck.model, "Macro", lambda params: ("macro", params))
+
+    found, macro_model = noisecheck.model_macro("header", "netlist", "folder", "conditions", 23)
+
+    assert seen["code"] == 23
+    assert found == "blocks" and macro_model == ("macro", "blocks")

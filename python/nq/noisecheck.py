@@ -591,8 +591,9 @@ def port_densities(header, netlist, folder, conditions, edited):
     return found, Sources(1 / (2 * bandwidth), bandwidth, freq, target, top, at_source)
 
 
-def model_macro(header, netlist, folder, conditions):
-    found = blocks.simulate(header, netlist, folder, conditions)
+def model_macro(header, netlist, folder, conditions, code):
+    """The model with its comparator run built for the code that the transients run at."""
+    found = blocks.simulate(header, netlist, folder, conditions, code)
     return found, model.Macro(model.from_blocks(found))
 
 
@@ -640,10 +641,10 @@ def bench(segments, record_s):
 
     pool = ThreadPoolExecutor(WORKERS)
     try:
-        # The block runs and the preparation here share the two processes.
-        modelled = pool.submit(model_macro, header, netlist, folder / "model", corner)
+        # The block runs need the code, so they queue ahead of the transients.
         spectra, sources = port_densities(header, netlist, folder, corner, edited)
         code, fixed = trim_code(header, netlist, folder / "trim", corner)
+        modelled = pool.submit(model_macro, header, netlist, folder / "model", corner, code)
         jobs = [pool.submit(transient, header, edited, folder, corner, code, record_s, sources, segment)
                 for segment in [None, *range(segments)]]
         runs = [job.result() for job in jobs]
