@@ -181,6 +181,11 @@ Noise, limiter jitter (uV rms)                 8.1         7.0         9.0
 Noise, buffer and Gilbert loads (uV rms)       24.4        23.7        24.8
 =============================================  ==========  ==========  ==========
 
+Whole-macro FM transients of 1.15 ms at 31 mV, 75 kHz deviation and
+1 kHz, at the searched code (`make thd` on commit a1e2bf4), read 1.83% of
+THD at tt and 1.88% at fast, against 1.73% and 1.82% from the
+transistors' static S-curve and 1.99% and 1.96% from the model.
+
 A transient check of the port terms, with seeded noise sources sized from
 the port amplifiers' .noise density at both port inputs, read 41.1 uV in
 the audio band at tt against the model's 39.0 uV for the same densities,
@@ -346,18 +351,9 @@ doc/nq_core.png is written by `make picture`.
 9. Open items
 =============
 
-Every row of the specification is met. One project row is missed at two
-of the crossings that `make crossings` runs outside CI, and is kept in
-signoff/pending.
-
-=====================================  ========  ============================  ================================
-Row                                    Limit     Best figure                   Cause
-=====================================  ========  ============================  ================================
-Third harmonic at the bridge top       <= 2%     2.20% at ss, -20 C, 1.62 V,   the ladders' resistors take the
-(transistors, at the crossings)                  passives low; 2.02% at ss,    passive corner and their NMOS
-                                                 70 C, 1.62 V with mismatch    shunts the transistor corner
-                                                                               (doc/failures.rst, 2.7)
-=====================================  ========  ============================  ================================
-
-Linearity, which this row stands for, stays within 1.8% at every
-crossing.
+Every row of the specification and every project row is met at the three
+corners, and at the crossings that `make crossings` runs outside CI
+(README.md, section 4), so signoff/pending holds no row. The Monte Carlo
+of the production trim (section 5.2) was made on the class-A drive and
+has not been run again on the present one, and the curves of section 7,
+but for the model's, come from the cells of commit 53a6fbd.

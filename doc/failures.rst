@@ -1033,7 +1033,10 @@ trim code                                     30
 The design review, finding 31, estimated about 49.8 dB for this crossing
 by scaling the fast corner's port terms to its 20.6 mV of port input. The
 model reads 50.7 dB, 0.7 dB above the row, on the cells of commit
-6fd7afc. The other four crossings were not run with the model bench.
+6fd7afc. With the drive of section 1.20, make crossings on commit a1e2bf4
+ran the model bench at all five crossings and read 50.8 dB at
+fast_passives_high and 51.3 dB or more at the others (README.md,
+section 4).
 
 4.7 Pure sines in the comparator run
 ------------------------------------

@@ -232,42 +232,71 @@ The push-pull drive settles more slowly than the class-A drive did (0.019
 to 0.039% on commit 2d54d99), but within the limit at every corner.
 
 The crossing run, `make crossings` (`signoff run
-signoff/macro/crossings.toml -j 4`), ran the limiter, buffer, quiet, sweep
-and centre benches without mismatch at five corners: slow_high (ss, -20 C,
-1.98 V, passives high), fast_low (ff, 70 C, 1.62 V, passives low),
+signoff/macro/crossings.toml -j 4`), ran the limiter, buffer, quiet, sweep,
+centre and model benches without mismatch at five corners: slow_high (ss,
+-20 C, 1.98 V, passives high), fast_low (ff, 70 C, 1.62 V, passives low),
 slow_passives_low (ss, -20 C, 1.62 V, passives low), fast_passives_high
 (ff, 70 C, 1.98 V, passives high) and slow_hot (ss, 70 C, 1.62 V, passives
-low), and at slow_hot again with six fixed-seed mismatch samples, on
-commit 53a6fbd. Its table is copied below.
+low), and every bench but the model's at slow_hot again with six
+fixed-seed mismatch samples, on commit a1e2bf4, that of the CI run above
+(the change of commit 966dd61 to python/nq/spectrum.py, which shares its
+input checks and leaves its results alone, was made while it ran). Its
+table is copied below.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -1.0583 | dB | slow_hot | -1.0583 | -0.067708 | met on the schematic |
+| Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level | at least -3 | -1.0807 | dB | slow_hot | -1.0807 | -0.067984 | met on the schematic |
 | Audio buffer phase margin | at least 55 | 92.78 | deg | slow_high | 92.78 | 96.101 | met on the schematic |
 | Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output | at least 1 | 1 |  | slow_high | 1 | 1 | met on the schematic |
-| Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span | at most 3 | 1.7776 | % | fast_low | 1.1563 | 1.7776 | met on the schematic |
-| Centre error after one trim at 27 C and 1.8 V, nominal devices | at most 15 | 4.5303 | kHz | slow_passives_low | 2.2475 | 4.5303 | met on the schematic |
-| Port amplifier output, peak differential, as a multiple of 2nUT | at least 3 | 4.5724 |  | slow_hot | 4.5724 | 7.9649 | met on the schematic |
-| Port amplifier input, peak differential, the lesser of both ports | at least 20 | 20.635 | mV | fast_passives_high | 20.635 | 28.786 | met on the schematic |
-| Third harmonic at the bridge top, share of the fundamental | at most 2 | 2.2039 | % | slow_passives_low | 1.0976 | 2.2039 | missed on the schematic |
-| Limiter output, peak, with the input terminated and kicked, through a real supply | at most 1 | 0.011901 | mV | slow_high | 4.9811e-05 | 0.011901 | met on the schematic |
-| Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level, with mismatch | at least -3 | -1.5842 | dB | slow_hot sample 2 | -1.5842 | -0.87533 | met on the schematic |
+| Discriminator DC output from a best-fit line over 10.625 to 10.775 MHz, after trim, as a share of span | at most 3 | 1.276 | % | fast_passives_high | 1.0063 | 1.276 | met on the schematic |
+| Centre error after one trim at 27 C and 1.8 V, nominal devices | at most 15 | 4.0365 | kHz | slow_hot | 2.0027 | 4.0365 | met on the schematic |
+| Port amplifier output, peak differential, as a multiple of 2nUT | at least 3 | 4.5784 |  | slow_hot | 4.5784 | 7.9606 | met on the schematic |
+| Port amplifier input, peak differential, the lesser of both ports | at least 20 | 21.19 | mV | fast_passives_high | 21.19 | 30.052 | met on the schematic |
+| Third harmonic at the bridge top, share of the fundamental | at most 2 | 1.5179 | % | slow_passives_low | 0.49914 | 1.5179 | met on the schematic |
+| Limiter output, peak, with the input terminated and kicked, through a real supply | at most 1 | 0.015193 | mV | slow_high | 7.905e-05 | 0.015193 | met on the schematic |
+| THD of the transistors' static S-curve at 75 kHz deviation about 10.700 MHz | at most 3 | 1.9915 | % | fast_passives_high | 1.6849 | 1.9915 | met on the schematic |
+| Recovered-audio THD at 31 mV input, 75 kHz deviation, 1 kHz | at most 3 | 2.1321 | % | fast_passives_high | 1.711 | 2.1321 | met on the schematic |
+| S/N at 10 mV input and 22.5 kHz deviation, noise estimated from .noise | at least 50 | 50.803 | dB | fast_passives_high | 50.803 | 53.574 | met on the schematic (stretch) |
+| Limiter output for 2 mV peak at 10.7 MHz, relative to its large-signal level, with mismatch | at least -3 | -1.6177 | dB | slow_hot sample 2 | -1.6177 | -0.89412 | met on the schematic |
 | Audio buffer phase margin, with mismatch | at least 55 | 95.925 | deg | slow_hot sample 2 | 95.925 | 96.053 | met on the schematic |
 | Static sweep of IF frequency over 10.625 to 10.775 MHz gives a monotonic DC output, with mismatch | at least 1 | 1 |  | slow_hot sample 1 | 1 | 1 | met on the schematic |
-| Discriminator DC output from a best-fit line, after trim, as a share of span, with mismatch | at most 3 | 1.7693 | % | slow_hot sample 2 | 1.5457 | 1.7693 | met on the schematic |
-| Centre error after one trim at 27 C and 1.8 V, with mismatch | at most 15 | 3.868 | kHz | slow_hot sample 3 | 1.7139 | 3.868 | met on the schematic |
-| Port amplifier output, peak differential, as a multiple of 2nUT, with mismatch | at least 3 | 4.2393 |  | slow_hot sample 2 | 4.2393 | 4.5347 | met on the schematic |
-| Port amplifier input, peak differential, the lesser of both ports, with mismatch | at least 20 | 25.94 | mV | slow_hot sample 1 | 25.94 | 28.994 | met on the schematic |
-| Third harmonic at the bridge top, share of the fundamental, with mismatch | at most 2 | 2.0248 | % | slow_hot sample 5 | 1.96 | 2.0248 | missed on the schematic |
-| Limiter output, peak, with the input terminated and kicked, through a real supply, with mismatch | at most 1 | 6e-05 | mV | slow_hot sample 5 | 3.755e-05 | 6e-05 | met on the schematic |
+| Discriminator DC output from a best-fit line, after trim, as a share of span, with mismatch | at most 3 | 1.3423 | % | slow_hot sample 6 | 1.0102 | 1.3423 | met on the schematic |
+| Centre error after one trim at 27 C and 1.8 V, with mismatch | at most 15 | 4.2059 | kHz | slow_hot sample 3 | 2.5917 | 4.2059 | met on the schematic |
+| Port amplifier output, peak differential, as a multiple of 2nUT, with mismatch | at least 3 | 4.1944 |  | slow_hot sample 1 | 4.1944 | 4.6427 | met on the schematic |
+| Port amplifier input, peak differential, the lesser of both ports, with mismatch | at least 20 | 26.685 | mV | slow_hot sample 1 | 26.685 | 30.083 | met on the schematic |
+| Third harmonic at the bridge top, share of the fundamental, with mismatch | at most 2 | 1.2845 | % | slow_hot sample 5 | 1.1254 | 1.2845 | met on the schematic |
+| Limiter output, peak, with the input terminated and kicked, through a real supply, with mismatch | at most 1 | 9.5e-05 | mV | slow_hot sample 5 | 5.07e-05 | 9.5e-05 | met on the schematic |
+| THD of the transistors' static S-curve at 75 kHz deviation about 10.700 MHz, with mismatch | at most 3 | 2.1828 | % | slow_hot sample 6 | 1.5862 | 2.1828 | met on the schematic |
 
-Every binding row and every port row was met, with mismatch at slow_hot
-too, and the run ended in SIGNOFF FAIL on the project row top_harmonic
-alone: 2.20% at slow_passives_low and 2.02% on one mismatch sample at
-slow_hot. Both stand in signoff/pending with their cause (doc/failures.rst,
-section 2.7). The trim chose code 3 at slow_passives_low, 2 to 4 at
-slow_hot and 30 at fast_passives_high, one code from the end of the span,
-where the typical corner chose code 16.
+Every row was met, the static S-curve's THD at 2.18% at worst (slow_hot,
+mismatch sample 6) and the model's S/N at 50.8 dB at worst (fast_passives_high,
+21.2 mV of port input). The run ended in SIGNOFF FAIL only because the two
+rows that signoff/pending still held for the crossings' third harmonic
+had nothing failing under them, and the tool requires such rows to be
+removed. They were removed after the run. The trim chose code 2 at
+slow_passives_low and slow_hot and 30 at fast_passives_high, two codes
+from the span's ends, where the typical corner chose code 16.
+
+The FM tone run, `make thd` (`signoff run signoff/macro/thd.toml -j 2`),
+ran the trim search at 27 C and 1.8 V and then 1.15 ms of whole-macro
+transient at 31 mV, 75 kHz deviation and a 1 kHz tone at the code found,
+at tt and fast, on commit a1e2bf4, and read the last whole period of the
+audio. It ended in SIGNOFF PASS. Its THD is compared below with the static
+S-curve's and the model's from the CI run of section 1 at the same corner
+and code.
+
+| Corner | Code | FM transient THD (H2, H3) | Static S-curve THD, 10 mV sweep | Static S-curve THD, 31 mV | Model THD |
+|---|---|---|---|---|---|
+| tt | 16 | 1.83% (1.82%, 0.20%) | 1.73% | 1.73% | 1.99% |
+| fast | 7 | 1.88% (1.87%, 0.18%) | 1.81% | 1.82% | 1.96% |
+
+The transient reads 0.06 to 0.10 points above the static S-curve and 0.08
+to 0.16 points below the model. Each run took about 90 minutes of CPU, and
+both together 103 minutes on 8 cores that the CI run and the other runs
+of this section shared. On the earlier drive, whose top carried 1.3 to
+1.9% of third harmonic, a direct 1.15 ms transient of the design review
+(finding 33) read 2.23% at tt and 3.08% at fast, against 2.17% and 3.03%
+from its static S-curve.
 
 The noise check, `make noisecheck`, ran the whole macro at tt with seeded
 noise sources at both port amplifiers' input couplings, five runs with the
