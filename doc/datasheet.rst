@@ -188,9 +188,11 @@ transistors' static S-curve and 1.99% and 1.96% from the model.
 
 A transient check of the port terms, with seeded noise sources sized from
 the port amplifiers' .noise density at both port inputs, read 41.1 uV in
-the audio band at tt against the model's 39.0 uV for the same densities,
-0.45 dB apart with a spread of 0.64 dB (`make noisecheck` on commit
-53a6fbd, doc/failures.rst, section 4.5).
+the audio band at tt and 42.0 uV at fast against the model's 37.4 uV for
+the same densities, 0.82 and 1.00 dB apart with a spread of 0.64 dB,
+within the check's allowance of 1 dB plus twice the spread (`make
+noisecheck` on commit 3bccd19, doc/failures.rst, section 4.5). With the
+transient's port noise the S/N at fast would read about 50.8 dB.
 
 5. Trim
 =======

@@ -298,12 +298,28 @@ of this section shared. On the earlier drive, whose top carried 1.3 to
 (finding 33) read 2.23% at tt and 3.08% at fast, against 2.17% and 3.03%
 from its static S-curve.
 
-The noise check, `make noisecheck`, ran the whole macro at tt with seeded
-noise sources at both port amplifiers' input couplings, five runs with the
-sources and one without, on commit 53a6fbd. It read 41.1 uV of port noise
-in the audio band against the model's 39.0 uV for the same densities,
-0.45 dB apart, with a statistical spread of 0.64 dB, and took 4,034 s of
-CPU. doc/failures.rst, section 4.5, gives the method.
+The noise check, `make noisecheck`, ran the whole macro at tt and fast
+with seeded noise sources at both port amplifiers' input couplings, five
+runs with the sources and one without at each corner, on commit 3bccd19,
+whose cells are those of the CI run above. The bench fails where the
+transient and the model differ by more than 1 dB plus twice the
+transient figure's spread. Its figures are given below.
+
+| Corner | Code | Transient port noise | Model's LO and RF terms | Difference | Spread | Allowed | Margin | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 16 | 41.1 uV | 37.4 uV | 0.82 dB | 0.64 dB | 2.28 dB | 1.46 dB | 3,905 s |
+| fast | 7 | 42.0 uV | 37.4 uV | 1.00 dB | 0.64 dB | 2.28 dB | 1.28 dB | 3,635 s |
+
+Both corners agree within the allowance. The transient reads 0.8 to
+1.0 dB more port noise than the model, where it read 0.45 dB more at tt
+on the first push-pull drive (commit 53a6fbd). With the transient's port
+noise in place of the model's, the S/N at fast would fall by about
+0.7 dB, to 50.8 dB, and at the crossing fast_passives_high to about
+50.1 dB. doc/failures.rst,
+section 4.5, gives the method. The first run of the check on commit
+a1e2bf4 stopped after its transients, because the noise check still
+called the block runs without the trim code that the model's comparator
+run now takes; commit 3bccd19 passes it and adds a test.
 
 ## 5. Supply and ground impedance
 
