@@ -990,7 +990,10 @@ is negative. It runs at tt and fast side by side, because S/N is least at
 fast. There the port amplifiers' output density falls 30 dB by 127 MHz,
 so the sources are sampled every 3.9 ns and carry 39.9 nV per root hertz
 at 10.7 MHz for both ports (the two port noise runs alone at fast, on the
-cells of commit 6fd7afc).
+cells of commit 6fd7afc). On the drive of section 1.20 (make noisecheck on
+commit 3bccd19) the transients read 41.1 uV at tt and 42.0 uV at fast
+against the model's 37.4 uV, 0.82 and 1.00 dB apart within an allowance
+of 2.28 dB.
 
 The density had to be placed where .noise refers it. The model's port
 terms refer their input noise to the bridge top, which drives both

@@ -229,7 +229,8 @@ and that corner was run again alone.
 | fast | 7 | 0.0360 |
 
 The push-pull drive settles more slowly than the class-A drive did (0.019
-to 0.039% on commit 2d54d99), but within the limit at every corner.
+to 0.039% on commit 2d54d99), but within the limit at every corner. The settling run was not made again on the delay stage's
+drive.
 
 The crossing run, `make crossings` (`signoff run
 signoff/macro/crossings.toml -j 4`), ran the limiter, buffer, quiet, sweep,
