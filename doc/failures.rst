@@ -1083,9 +1083,10 @@ fast        2.99%       3.05%              0.06 pts    0.55%
 ==========  ==========  =================  ==========  ==============
 
 S/N was 52.4, 53.3 and 51.3 dB and AM rejection 78.6, 74.7 and 83.2 dB at
-tt, slow and fast. The binding THD row, judged on the model, now reads
-2.99% at fast against the specification's 3%, so it keeps almost no margin
-until the drive cuts the top's third harmonic.
+tt, slow and fast. The binding THD row, judged on the model, then read
+2.99% at fast against the specification's 3%, with almost no margin. On
+the drive of section 1.20 it reads 1.70 to 1.99%, within 0.25 points of
+the transistors' S-curve (.ci/run on commit a1e2bf4, README.md, section 1).
 
 A frequency step sets the resonator ringing, and the top's shares take about
 3 us to settle. In runs of the limiter block alone (cells of commit
@@ -1097,7 +1098,7 @@ the centre needs no step of its own. The two edge steps add 7 us to the
 limiter block run at every corner. Run by hand with the sign-off tool's
 .spiceinit, that run's deck at fast took 63.8 s of CPU against 45.3 s
 before, on a machine shared with other jobs, on which the supply bench's tt
-deck took 17.3 s in the same session. The comparator run keeps its length,
+deck took 17.3 s on the same day. The comparator run keeps its length,
 and its deck at fast took 28.6 s of CPU against 26.4 s, the cost of the
 harmonic terms in its two sources.
 

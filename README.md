@@ -186,7 +186,7 @@ The figures below were measured once, and are not timed tests.
 | Quantity | Value | Run |
 |---|---|---|
 | CPU time of .ci/run, user plus sys | 8941 s | `/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME on a fresh clone of commit a1e2bf4, 8 cores, while the two transients of `make thd` and, for its last 10 minutes, `make noisecheck` ran beside it; its wall time was 2509 s |
-| CPU time of the supply bench's tt deck (4 us whole-macro transient, 0.5 ns maximum step) | 20.3 s | `/usr/bin/time ngspice -b run.sp` with the sign-off tool's .spiceinit, in a copy of the supply tt folder of `signoff sim` on the cells of that commit, on the same machine in the same session, just before the CI run with the machine otherwise idle, the least of two |
+| CPU time of the supply bench's tt deck (4 us whole-macro transient, 0.5 ns maximum step) | 20.3 s | `/usr/bin/time ngspice -b run.sp` with the sign-off tool's .spiceinit, in a copy of the supply tt folder of `signoff sim` on the cells of that commit, on the same machine on the same day, just before the CI run with the machine otherwise idle, the least of two |
 | Their ratio | 441 | |
 | CPU time of the decoder's flow bench | 98 s | printed by the flow bench in the same CI run |
 
