@@ -191,7 +191,11 @@ The figures below were measured once, and are not timed tests.
 | CPU time of the decoder's flow bench | 98 s | printed by the flow bench in the same CI run |
 
 The CI run costs 441 supply decks, where the run on commit 24caf75 cost
-354. The model bench now reads a seven-point sweep of its own at the
+354. A second fresh-clone .ci/run on commit 16e9397, after the later code
+changes of python/nq/spectrum.py and python/nq/noisecheck.py, also ended
+in SIGNOFF PASS on both configurations with 610 tests passed, in 8,472 s
+of CPU (417 supply decks) and 2,171 s of wall time, with the last runs of
+`make noisecheck` beside it for its first 12 minutes. The model bench now reads a seven-point sweep of its own at the
 trimmed code instead of a two-point one at code 15 (44 us more of
 whole-macro transient a run, six runs with the buffer fault's), and its
 limiter block run two more frequency steps of 3.5 us. On a 2-core
