@@ -820,6 +820,19 @@ period", because the first saved point falls just after the start given
 to tran. The deck now starts the record 2 us early. The same record, read
 again, gave 2.29% of THD at that tone (H2 2.09%, H3 0.92%).
 
+2.10 Noise check without the trim code
+--------------------------------------
+
+The first make noisecheck on commit a1e2bf4 ran its six transients at tt
+and fast and then stopped with "simulate() missing 1 required positional
+argument: 'code'". The block runs had begun to take the trim code, for
+which the comparator run carries the top's harmonics, while the noise
+check still called them without it, and no test covered that call. The
+noise check now runs its trim search first and builds the model for the
+code that its transients run at (commit 3bccd19), with a test that the
+code is passed through. The run again on that commit is in README.md,
+section 4.
+
 3. Run time
 ===========
 
