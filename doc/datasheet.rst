@@ -29,10 +29,11 @@ array that spans plus and minus 20%, set once per die at 27 C and 1.8 V
 by the production trim (section 5).
 
 The macro draws 243 uA at 1.8 V and 27 C, limits within 0.8 dB of its
-large-signal level at 2 mV peak (section 4), and runs from 1.62 to 1.98 V
-and from -20 to 70 C. The bridge, the trim array, both port amplifiers and
-the Gilbert cell are one drawn cell, nq_core, which every whole-macro
-figure below simulates from its extraction.
+large-signal level at 2 mV peak at the corners of section 3 (section 4),
+and runs from 1.62 to 1.98 V and from -20 to 70 C. The bridge, the trim
+array, both port amplifiers and the Gilbert cell are one drawn cell,
+nq_core, which every whole-macro figure below simulates from its
+extraction.
 
 2. Pins
 =======
@@ -310,6 +311,13 @@ Over all three corners the trim absorbs a resonator shift from -13.4 to
 error at code 15 reached 15.1 kHz with mismatch (section 4), and the
 crossing of ff with passives high chose code 30 (README.md, section 4).
 
+The trim restores the centre alone. The THD, linearity and AM-rejection
+figures of section 4 are for the nominal resonator. With a resonator
+20 kHz low, trimmed at tt, the THD of the static S-curve at 75 kHz
+deviation fails the specification's 3%, because the S-curve bends more as
+the resonator lies lower and 10.700 MHz moves towards its parallel
+resonance.
+
 7. Typical curves
 =================
 
@@ -354,8 +362,11 @@ doc/nq_core.png is written by `make picture`.
 =============
 
 Every row of the specification and every project row is met at the three
-corners, and at the crossings that `make crossings` runs outside CI
-(README.md, section 4), so signoff/pending holds no row. The Monte Carlo
-of the production trim (section 5.2) was made on the class-A drive and
-has not been run again on the present one, and the curves of section 7,
-but for the model's, come from the cells of commit 53a6fbd.
+corners, so signoff/pending holds no row. At the crossings that `make
+crossings` runs outside CI (README.md, section 4), every row that the
+crossings hold is met. The 1 mV stretch row, which the crossings do not
+hold, is met at the three corners and fails at the crossing of fast
+process, 1.62 V and 70 C with passives low. The Monte Carlo of the
+production trim (section 5.2) was made on the class-A drive and has not
+been run again on the present one, and the curves of section 7, but for
+the model's, come from the cells of commit 53a6fbd.

@@ -349,6 +349,12 @@ README.md, sections 1 and 4.
        antiphase at the top.
      - rows thd_transistors, top_harmonic, port_input and snr at every
        corner; doc/failures.rst, sections 1.20 to 1.26
+   * - 35
+     - The datasheet claimed the 1 mV row at every crossing, 0.8 dB at 2 mV
+       everywhere, and a resonator tolerance silent on THD.
+     - low
+     - Datasheet sections 1, 6.3 and 9 narrowed; no circuit changed.
+     - README.md, section 4
 
 7. Checked and found sound
 ==========================

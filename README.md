@@ -282,6 +282,13 @@ removed. They were removed after the run. The trim chose code 2 at
 slow_passives_low and slow_hot and 30 at fast_passives_high, two codes
 from the span's ends, where the typical corner chose code 16.
 
+The 1 mV stretch row, which the crossings do not hold, is met at the
+three corners and fails at the crossing of fast process, 1.62 V and 70 C
+with passives low. The limiter bench at that crossing, `signoff sim
+signoff/macro/crossings.toml limiter --corner fast_low` on commit 1b992b7,
+printed level_1mv_db = -3.31 dB against the row's -3 dB, and
+level_2mv_db = -0.96 dB against the 2 mV row's -3 dB.
+
 The FM tone run, `make thd` (`signoff run signoff/macro/thd.toml -j 2`),
 ran the trim search at 27 C and 1.8 V and then 1.15 ms of whole-macro
 transient at 31 mV, 75 kHz deviation and a 1 kHz tone at the code found,
