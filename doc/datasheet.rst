@@ -312,11 +312,18 @@ error at code 15 reached 15.1 kHz with mismatch (section 4), and the
 crossing of ff with passives high chose code 30 (README.md, section 4).
 
 The trim restores the centre alone. The THD, linearity and AM-rejection
-figures of section 4 are for the nominal resonator. With a resonator
-20 kHz low, trimmed at tt, the THD of the static S-curve at 75 kHz
-deviation fails the specification's 3%, because the S-curve bends more as
-the resonator lies lower and 10.700 MHz moves towards its parallel
-resonance.
+figures of section 4 are for the nominal resonator. A resonator that lies
+low costs THD even when it is trimmed, because the S-curve bends more as
+10.700 MHz moves towards the resonator's parallel resonance. With every
+inductance and capacitance of the bench resonator multiplied by 1.00187
+(both resonances about 20 kHz low, Q kept), the sweep bench at tt chose
+code 5 and centred the output within 0.11 mV. The THD of the transistors'
+static S-curve at 75 kHz deviation then read 2.94%, above the 2.5% of the
+project's transistor row and within 0.06 points of the specification's
+3%, and the linearity 1.66%. With the nominal resonator the CI run of
+section 4 read 1.73% and 1.03% at tt. The shifted run was `signoff sim
+signoff/neper_quad.toml sweep --corner tt` on commit 9df9458, in a copy
+whose benches/models/bvd_resonator.spice was scaled.
 
 7. Typical curves
 =================

@@ -185,21 +185,16 @@ The figures below were measured once, and are not timed tests.
 
 | Quantity | Value | Run |
 |---|---|---|
-| CPU time of .ci/run, user plus sys | 8941 s | `/usr/bin/time -v bash .ci/run` with CI=true and an empty HOME on a fresh clone of commit a1e2bf4, 8 cores, while the two transients of `make thd` and, for its last 10 minutes, `make noisecheck` ran beside it; its wall time was 2509 s |
-| CPU time of the supply bench's tt deck (4 us whole-macro transient, 0.5 ns maximum step) | 20.3 s | `/usr/bin/time ngspice -b run.sp` with the sign-off tool's .spiceinit, in a copy of the supply tt folder of `signoff sim` on the cells of that commit, on the same machine on the same day, just before the CI run with the machine otherwise idle, the least of two |
-| Their ratio | 441 | |
-| CPU time of the decoder's flow bench | 98 s | printed by the flow bench in the same CI run |
+| CPU time of .ci/run, user plus sys | 3373 s | `/usr/bin/time bash .ci/run` with CI=true and an empty HOME on a fresh clone of commit 9df9458 beside the project, 8 cores, with the machine otherwise idle; its wall time was 943 s, and it ended in SIGNOFF PASS on both configurations with 610 tests passed |
+| CPU time of the supply bench's tt deck (4 us whole-macro transient, 0.5 ns maximum step) | 6.97 s | `/usr/bin/time ngspice -b run.sp` with the sign-off tool's .spiceinit, in a copy of the supply tt folder of `signoff sim` on the cells of that commit, on the same machine on the same day, just before the CI run with the machine otherwise idle, the least of two |
+| Their ratio | 484 | |
+| CPU time of the decoder's flow bench | 49.3 s | printed by the flow bench in the same CI run |
 
-The CI run costs 441 supply decks, where the run on commit 24caf75 cost
-354. A second fresh-clone .ci/run on commit 16e9397, after the later code
-changes of python/nq/spectrum.py and python/nq/noisecheck.py, also ended
-in SIGNOFF PASS on both configurations with 610 tests passed, in 8,472 s
-of CPU (417 supply decks) and 2,171 s of wall time, with the last runs of
-`make noisecheck` beside it for its first 12 minutes. The model bench now reads a seven-point sweep of its own at the
-trimmed code instead of a two-point one at code 15 (44 us more of
-whole-macro transient a run, six runs with the buffer fault's), and its
-limiter block run two more frequency steps of 3.5 us. On a 2-core
-machine of this speed the CPU time above is about 75 minutes of CI's 120.
+The CI run costs 484 supply decks. Its cells and decks are those of
+commit a1e2bf4, whose fresh-clone run cost 441 supply decks on a slower
+machine (8,941 s of CPU against a 20.3 s deck), so the ratio moves by
+about a tenth between machines. On a 2-core machine whose supply deck
+takes 20.3 s, 484 decks are about 82 minutes of CI's 120.
 
 The Monte Carlo of the production trim, `make montecarlo`, ran the
 production command on 100 fixed-seed mismatch samples at tt (seeds 1 to
